@@ -1,0 +1,124 @@
+=====================================
+ELARD design review
+=====================================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked concrete cases through the plan by hand and reported only faults
+they could show. A second reading of the plan later added three cases (S1 to
+S3). Each finding and the run of this project that covers it are listed in the
+table below. Severity is fatal (the specification cannot be met), serious (a row
+or the main function fails in a case the specification covers) or minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - End-stage batteries would sit outside the rails: at 1.2 V and 0.2 V a
+       stage the stage-6 nMOS gate needs about 1.45 V and the stage-1 pMOS gate
+       about -0.35 V, out of reach of a switched-capacitor resistor fed from a
+       DC node.
+     - fatal
+     - Batteries charged by flying capacitors, across a replica on PH1 and
+       across the battery on PH2; pMOS switches with their well on nodes above
+       VDD, deep-n-well nMOS on nodes below VSS.
+     - ``pce`` prints every battery voltage against its replica's target, at
+       every corner.
+   * - R2
+     - Phase drivers of 0.25 pF a net at 2 MHz draw 2.4 uA, over the 2 uA of
+       all blocks; 20 nA packets ripple the gates by 0.06 to 0.2 V; a 0.11 us
+       PCE window is a fifth of a ring period.
+     - fatal
+     - Bias clocked at CLK/4, at most 40 fF a phase net; Cb at least 0.2 pF;
+       PCE averaged over whole bias-clock periods.
+     - ``iq`` prints each block's share (row iq_budget); ``pce`` averages
+       between PH1 rises in the measurement code and prints the drift.
+   * - R3
+     - A match tuned at sensitivity delivers a third of the power at -5 dBm
+       into 20 kOhm: PCE at most 10.6 to 14% at 960 MHz.
+     - fatal
+     - One match tuned at 915 MHz, tt, for the geometric mean of the two input
+       resistances; input capacitance at most 0.9 pF.
+     - Rows pce_m5dbm and vout_sens at every corner with the one
+       ``bench/lmatch.inc``; the tuning is recorded in the design notes.
+   * - R4
+     - A sense stack of three or four thin units moves 0.3 to 0.4 V from
+       ff_hot to ss_cold, so the clamp lands at 2.0 to 2.3 V.
+     - fatal
+     - At most two thresholds in series; shunt sized for 1.6 mA near threshold
+       at ss_cold; knee at 1.25 V or above at ff_hot.
+     - Rows lim_clamp, lim_leak and lim_pm at every corner.
+   * - R5
+     - With a 20 us reference starting at 0 V, REF reaches 8 to 35% of its
+       final value by the first pulses and both data-0 pulses are missed.
+     - serious
+     - REF's resistor bypassed while POR_N is low, so REF leaves reset
+       settled; the demodulator bench uses the real POR on a ramped rail.
+     - Rows main_typ, main_all and the demod rows.
+   * - R6
+     - A two-threshold release moves -2 to -3.2 mV/K: 0.73 to 0.80 V at
+       ff_hot, 1.13 to 1.18 V at ss_cold.
+     - serious
+     - PTAT term against the thresholds, at most 1 mV/K; re-assert below
+       0.7 V checked the same way.
+     - Row por_release at both ramps and every corner; project row
+       por_reassert.
+   * - R7
+     - A 12.5 us delimiter on 100 pF takes the rail to 0.5 V at ss_cold, so
+       every command resets the tag while a bench of 2 us pulses passes.
+     - serious
+     - Tag storage of at least 330 pF, stated in the datasheet; the system
+       bench receives a Gen2 preamble from a 1.2 V rail.
+     - ``system`` (rows main_typ and main_all) prints vrail_min_v and counts
+       every fall of POR_N.
+   * - R8
+     - At the -5 dBm pass point the rail is near 0.97 V; a self-biased
+       reference at ss_cold needs about 1 V, and if ibias or the ring stops the
+       batteries drain and the pump falls back to its unbiased state.
+     - serious
+     - ibias, ring, switched-capacitor switches and demodulator work from a
+       0.8 V rail at ss_cold.
+     - Project rows bias_start_0v8 and ring_swing_0v8 at ss_cold; ``pce``
+       prints the PH1 frequency and the battery voltages.
+   * - R9
+     - The planned runs add to about 230 CPU-min, over the CI budget.
+     - serious
+     - Demodulator deck of at most 6 us with one pulse; faults aimed at short
+       benches; whole CI at most 200 CPU-min.
+     - CI prints the time of each bench run (``make cputime``).
+   * - S1
+     - Replicas at a few nA cannot charge twelve batteries of 0.2 pF in 5 us
+       (about 1.2 pC, 110 to 130 us at 5 nA); the pce bench presets the
+       batteries and hides it.
+     - serious
+     - See section 2.
+     - See section 2.
+   * - S2
+     - The demodulator reference is set while the rectifier is unbiased; the
+       RF peak falls from about 0.58 V to 0.39 V once the batteries charge, a
+       drop larger than the ENV - REF offset, so DOUT falls with no
+       modulation.
+     - serious
+     - See section 2.
+     - See section 2.
+   * - S3
+     - A clock buffer that rests high follows the rail from zero and scores a
+       full swing at start-up, and a first edge late in the run counts.
+     - serious
+     - The swing counts only over a whole CLK period, measured against the
+       instantaneous rail, that ends by 2.0 us; otherwise it is 0.
+     - ``measure/startup.tcl`` with its tests (a stuck-high clock, a late
+       first edge and a half-swing clock all score 0).
+
+2. Findings on the design
+=========================
+
+This section is filled from the design runs.
