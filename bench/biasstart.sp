@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* biasstart.sp  ibias start-up on a ramped rail
+* ----------------------------------------------------------------------------
+
+* rail ramp
+Vramp  src  0    PWL(0 0 {tramp} {vdd})
+Rramp  src  VDD  10
+
+* reference
+Xbias  VDD 0 ib_ring ib_env ib_cmp ib_rec  ibias
+
+* consumer diodes
+Vs1  d1 ib_ring 0
+Vs2  d2 ib_env  0
+Vs3  d3 ib_cmp  0
+Vs4  d4 ib_rec  0
+XL1  d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XL2  d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XL3  d3 d3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XL4  d4 d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+.param tstop = {tramp + 6u}
+.csparam vrail = {vdd}
+.csparam tend  = {tstop}
+.tran 1n {tstop} 0 10n uic
+.save v(VDD) i(Vs1) i(Vs2) i(Vs3) i(Vs4) i(Vramp)
+
+.control
+set num_threads=1
+run
+
+* sink current
+let isink = i(Vs1) + i(Vs2) + i(Vs3) + i(Vs4)
+let irail = -i(Vramp)
+
+* final value over the last microsecond
+let tavg = tend - 1e-6
+meas tran ifin avg isink from=$&tavg to=$&tend
+meas tran itot avg irail from=$&tavg to=$&tend
+
+* rail at 90%
+let v90 = 0.9 * vrail
+let t90 = -1
+meas tran t90 when v(VDD)=$&v90 rise=1
+
+* last exit from the 10% band
+let ihi = 1.1 * ifin
+let ilo = 0.9 * ifin
+let thi = -1
+let tlo = -1
+meas tran thi when isink=$&ihi cross=LAST
+meas tran tlo when isink=$&ilo cross=LAST
+
+* A reference that never starts leaves a leakage-sized final current: score it as far out.
+let tout = thi
+if tlo > thi
+  let tout = tlo
+end
+let start = (tout - t90) * 1e6
+if start < 0
+  let start = 0
+end
+if ifin < 20n
+  let start = 1000
+end
+if t90 < 0
+  let start = 1000
+end
+let t_start_us = start
+let i_sink_na  = ifin * 1e9 / 4
+let i_bias_ua  = itot * 1e6
+print t_start_us
+print i_sink_na
+print i_bias_ua
+.endc
+.end
