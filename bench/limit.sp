@@ -3,8 +3,12 @@
 * limit.sp  highest rail under the shunt limiter
 * ----------------------------------------------------------------------------
 
+.include spice/demod.spice
 .include spice/elard_fe.spice
 .include bench/rfsrc.inc
+
+* input power of the run
+.csparam pin_dbm = {prf_dbm}
 
 * stimulus
 Venv  env  0  dc 1
@@ -18,6 +22,7 @@ Cl    vdd  0  20p
 
 .control
 set num_threads=1
+echo "pin_dbm = $&pin_dbm"
 tran 5n 4u 0 27p uic
 meas tran vrail_max_v max v(vdd)
 meas tran vrail_end_v avg v(vdd) from=3u to=4u

@@ -7,8 +7,12 @@
 
 .param fin = 915e6
 
+.include spice/demod.spice
 .include spice/elard_fe.spice
 .include bench/rfsrc.inc
+
+* input power of the run
+.csparam pin_dbm = {prf_dbm}
 
 * stimulus
 Venv  env  0  dc 1
@@ -21,6 +25,7 @@ Cl    vdd  0  2p
 
 .control
 set num_threads=1
+echo "pin_dbm = $&pin_dbm"
 tran 2n 2.5u 0 27p uic
 linearize v(vdd) v(clk)
 let vdd = v(vdd)

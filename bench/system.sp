@@ -10,6 +10,7 @@
 .param fin     = 915e6
 .param prf_dbm = -10.7
 
+.include spice/demod.spice
 .include spice/elard_fe.spice
 .include bench/rfsrc.inc
 

@@ -7,7 +7,9 @@
 #   PCE     = P_out / P_avail
 #
 # <x> is the time average over the whole periods of clk that start after
-# -from. Drift is the change of <vout> from the first period to the last.
+# -from. Drift is the change of vout from the first clock rise of the window to
+# the last, each taken as the mean over one RF-ripple window (-ripple) after
+# the rise, so that the clock's own ripple cancels.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -22,7 +24,7 @@ proc pce::read_table {path} {
 
 # ---- measurement -------------------------------------------------------------
 
-proc pce::measure {table rsource from} {
+proc pce::measure {table rsource from {ripple 20e-9}} {
     set times [dict get $table time]
     set clock [dict get $table clk]
 
@@ -45,8 +47,8 @@ proc pce::measure {table rsource from} {
             lappend edges $edge
         }
     }
-    if {[llength $edges] < 3} {
-        error "pce: [expr {max(0, [llength $edges] - 1)}] whole clock periods after $from s, 2 needed"
+    if {[llength $edges] < 2} {
+        error "pce: no whole clock period after $from s"
     }
     set start [lindex $edges 0]
     set stop  [lindex $edges end]
@@ -73,10 +75,9 @@ proc pce::measure {table rsource from} {
         error "pce: output power exceeds the available power ([format %.1f [expr {100 * $efficiency}]]%)"
     }
 
-    set first [wave::average $times $vout [lindex $edges 0] [lindex $edges 1]]
-    set last  [wave::average $times $vout [lindex $edges end-1] [lindex $edges end]]
-    set span  [expr {0.5 * ([lindex $edges end] + [lindex $edges end-1] - [lindex $edges 1] - [lindex $edges 0])}]
-    set drift [expr {1e-3 * ($last - $first) / $span}]
+    set first [wave::average $times $vout $start [expr {$start + $ripple}]]
+    set last  [wave::average $times $vout $stop [expr {min($stop + $ripple, [lindex $times end])}]]
+    set drift [expr {1e-3 * ($last - $first) / ($stop - $start)}]
     set period [expr {($stop - $start) / ([llength $edges] - 1)}]
 
     return [dict create \

@@ -74,8 +74,14 @@ set reversed [dict replace $table iout [lmap i [dict get $table iout] {expr {-$i
 expect_error reversed_current {pce::measure $reversed 50.0 0.1e-6} "*not positive*"
 
 set path [file join $work short.dat]
-synthetic $path 0.28284271 1.0 0.0 50e-6 2e6 0.6e-6
-expect_error too_short {pce::measure [pce::read_table $path] 50.0 0.1e-6} "*whole clock periods*"
+synthetic $path 0.28284271 1.0 0.0 50e-6 2e6 0.55e-6
+expect_error too_short {pce::measure [pce::read_table $path] 50.0 0.1e-6} "*no whole clock period*"
+
+# one whole period is enough, and its drift still reads true
+set path [file join $work one_period.dat]
+synthetic $path 0.28284271 1.0 2000.0 50e-6 2e6 1.05e-6
+set result [pce::measure [pce::read_table $path] 50.0 0.1e-6]
+check one_period [expr {[dict get $result periods] == 1 && abs([dict get $result drift_mv_us] - 2.0) < 0.02}] $result
 
 set flat [dict replace $table clk [lmap c [dict get $table clk] {expr {0.0}}]]
 expect_error flat_clock {pce::measure $flat 50.0 0.1e-6} "*clock is flat*"
