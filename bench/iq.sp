@@ -12,6 +12,7 @@
 .include bench/rfsrc.inc
 
 * rail and RF
+.csparam vrail = {vdd}
 Vdd     vdd  0  {vdd}
 Venv    env  0  dc 1
 
@@ -33,8 +34,8 @@ Xdemod  rf s_demod 0 ib_env ib_cmp por_n dout       demod
 
 .control
 set num_threads=1
-tran 5n 7.5u 0 27p uic
-let half = 0.5*v(vdd)[0]
+tran 5n 7.5u 0 36p uic
+let half = 0.5*vrail
 meas tran t_start when v(ph1)=$&half rise=2
 meas tran t_stop  when v(ph1)=$&half rise=4
 meas tran i_ring  avg i(vs_ring)  from=$&t_start to=$&t_stop

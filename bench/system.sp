@@ -30,7 +30,7 @@ Cl    vdd  0  330p
 
 .control
 set num_threads=1
-tran 5n 41.5u 0 27p uic
+tran 5n 41.5u 0 36p uic
 linearize v(vdd) v(env) v(por_n) v(clk) v(dout)
 let vdd   = v(vdd)
 let env   = v(env)
