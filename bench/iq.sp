@@ -3,7 +3,8 @@
 * iq.sp  supply current of each block, whole PH1 periods
 * ----------------------------------------------------------------------------
 * The front end is wired as in elard_fe, with a 0 V sense source in each
-* block's supply. Currents are averaged over PH1 rise 2 to PH1 rise 4.
+* block's supply. The rail ramps up in 1 us, so that no block starts from a
+* step; currents are averaged over PH1 rise 3 to PH1 rise 5.
 
 .param fin     = 915e6
 .param prf_dbm = -10.7
@@ -13,7 +14,7 @@
 
 * rail and RF
 .csparam vrail = {vdd}
-Vdd     vdd  0  {vdd}
+Vdd     vdd  0  pwl(0 0 1u {vdd})
 Venv    env  0  dc 1
 
 * blocks with their supply sense sources
@@ -34,10 +35,10 @@ Xdemod  rf s_demod 0 ib_env ib_cmp por_n dout       demod
 
 .control
 set num_threads=1
-tran 5n 7.5u 0 36p uic
+tran 5n 9u 0 36p uic
 let half = 0.5*vrail
-meas tran t_start when v(ph1)=$&half rise=2
-meas tran t_stop  when v(ph1)=$&half rise=4
+meas tran t_start when v(ph1)=$&half rise=3
+meas tran t_stop  when v(ph1)=$&half rise=5
 meas tran i_ring  avg i(vs_ring)  from=$&t_start to=$&t_stop
 meas tran i_bias  avg i(vs_bias)  from=$&t_start to=$&t_stop
 meas tran i_por   avg i(vs_por)   from=$&t_start to=$&t_stop
