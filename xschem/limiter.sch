@@ -26,7 +26,7 @@ C {lab_pin.sym} 1120 300 2 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1160 330 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {shunt, 1.6 mA near threshold at ss 0 C} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 300 0 0 {name=CFF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 300 0 0 {name=CFF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 270 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 330 0 0 {name=l13 sig_type=std_logic lab=N1}
-T {1 pF feed-forward zero, keeps phase margin} 1730 280 0 0 0.2 0.2 {}
+T {0.2 pF feed-forward zero: phase margin; larger couples the rising rail onto the shunt at start-up} 1730 280 0 0 0.2 0.2 {}
