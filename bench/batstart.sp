@@ -25,6 +25,9 @@ Rload  vdd   0    200k
 + v(xdut.xrect.x5.ng)={4*vdd/6} v(xdut.xrect.x5.tn)={4*vdd/6} v(xdut.xrect.x5.bn)={4*vdd/6} v(xdut.xrect.x5.pg)={5*vdd/6} v(xdut.xrect.x5.tp)={5*vdd/6} v(xdut.xrect.x5.bp)={5*vdd/6}
 + v(xdut.xrect.x6.ng)={5*vdd/6} v(xdut.xrect.x6.tn)={5*vdd/6} v(xdut.xrect.x6.bn)={5*vdd/6} v(xdut.xrect.x6.pg)={vdd} v(xdut.xrect.x6.tp)={vdd} v(xdut.xrect.x6.bp)={vdd}
 
+* start-up timer empty, so the bias boost runs as after power-up
+.ic v(xdut.xrect.xbias.vt)=0
+
 .save v(vdd) v(xdut.xrect.n1) v(xdut.xrect.n2) v(xdut.xrect.n3) v(xdut.xrect.n4) v(xdut.xrect.n5)
 .save v(xdut.xrect.x1.ng) v(xdut.xrect.x2.ng) v(xdut.xrect.x3.ng)
 .save v(xdut.xrect.x4.ng) v(xdut.xrect.x5.ng) v(xdut.xrect.x6.ng)

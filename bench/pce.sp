@@ -16,14 +16,17 @@ Rload  vl    0    {rload}
 Cload  vdd   0    20p
 
 * settled start
-* Rail and batteries start at their typical settled values, so the run only
+* Rail and batteries start near their settled values, so the run only
 * has to trim the last few percent (2 us bias-clock period, 6 us of RF).
 * Flying caps start as PH1 leaves them. The followers can only push the
 * flying caps one way, so a battery started high drains at 5 nA.
+* The batteries start at the corner's replica voltages. The deck knows the
+* corner only by its rail (ss 1.2 V, tt 1.5 V, ff 1.8 V), and a pMOS battery
+* started at the typical 0.30 V at ff, 70 C (replica 0.14 V) cost 4.5 points.
 .param prf    = {prf_dbm}
 .param vstart = {rload > 100e3 ? (prf > -12 ? 1.60 : 1.40) : 1.10}
-.param vbn0   = 0.50
-.param vbp0   = 0.30
+.param vbn0   = {vdd > 1.65 ? 0.40 : (vdd < 1.35 ? 0.57 : 0.50)}
+.param vbp0   = {vdd > 1.65 ? 0.14 : (vdd < 1.35 ? 0.44 : 0.30)}
 .ic v(vdd)={vstart}
 + v(xdut.xrect.n1)={vstart/6}   v(xdut.xrect.n2)={2*vstart/6} v(xdut.xrect.n3)={3*vstart/6}
 + v(xdut.xrect.n4)={4*vstart/6} v(xdut.xrect.n5)={5*vstart/6}

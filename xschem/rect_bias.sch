@@ -158,3 +158,199 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CRP model=cap_mim_m3_1 W=15.8
 C {lab_pin.sym} 0 1530 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1590 0 0 {name=l144 sig_type=std_logic lab=VBP}
 T {VBP reservoir, 0.5 pF, to VDD} 40 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1560 0 0 {name=MPT L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1530 2 0 {name=l147 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 1560 0 0 {name=l148 sig_type=std_logic lab=IB_REC}
+C {lab_pin.sym} 440 1590 2 0 {name=l149 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 440 1560 2 0 {name=l150 sig_type=std_logic lab=VDD}
+T {unit: timer charge, 5 nA} 500 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1560 0 0 {name=CT model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1530 0 0 {name=l153 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 840 1590 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {timer, 64 fF: boost ends about 8 us after IB_REC flows} 880 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1560 0 0 {name=MIP1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1530 2 0 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1560 0 0 {name=l158 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 1280 1590 2 0 {name=l159 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1280 1560 2 0 {name=l160 sig_type=std_logic lab=VDD}
+T {long: little crowbar current} 1340 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MIN1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 2 0 {name=l163 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -20 1820 0 0 {name=l164 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 20 1850 2 0 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1820 2 0 {name=l166 sig_type=std_logic lab=VSS}
+T {long: little crowbar current} 80 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1820 0 0 {name=MIP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1790 2 0 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 1820 0 0 {name=l170 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 440 1850 2 0 {name=l171 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 1820 2 0 {name=l172 sig_type=std_logic lab=VDD}
+T {minimum} 500 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1820 0 0 {name=MIN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1790 2 0 {name=l175 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 1820 0 0 {name=l176 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 860 1850 2 0 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 1820 2 0 {name=l178 sig_type=std_logic lab=VSS}
+T {minimum} 920 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1820 0 0 {name=MSA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1790 2 0 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1820 0 0 {name=l182 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 1850 2 0 {name=l183 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1280 1820 2 0 {name=l184 sig_type=std_logic lab=VDD}
+T {switch} 1340 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MPS1B L=2 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 2 0 {name=l187 sig_type=std_logic lab=GN}
+C {lab_pin.sym} -20 2080 0 0 {name=l188 sig_type=std_logic lab=IB_REC}
+C {lab_pin.sym} 20 2110 2 0 {name=l189 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 20 2080 2 0 {name=l190 sig_type=std_logic lab=VDD}
+T {boost feed, 20 units} 80 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2080 0 0 {name=MNF1B L=0.15 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2050 2 0 {name=l193 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 400 2080 0 0 {name=l194 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 440 2110 2 0 {name=l195 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 440 2080 2 0 {name=l196 sig_type=std_logic lab=VSS}
+T {20 x MNF1} 500 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2080 0 0 {name=MSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2050 2 0 {name=l199 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 820 2080 0 0 {name=l200 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 860 2110 2 0 {name=l201 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 860 2080 2 0 {name=l202 sig_type=std_logic lab=VDD}
+T {switch} 920 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2080 0 0 {name=MRB1 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 2050 2 0 {name=l205 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 1240 2080 0 0 {name=l206 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 1280 2110 2 0 {name=l207 sig_type=std_logic lab=RB1}
+C {lab_pin.sym} 1280 2080 2 0 {name=l208 sig_type=std_logic lab=VSS}
+T {20 x MR1} 1340 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MRB2 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2310 2 0 {name=l211 sig_type=std_logic lab=RB1}
+C {lab_pin.sym} -20 2340 0 0 {name=l212 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 20 2370 2 0 {name=l213 sig_type=std_logic lab=RB2}
+C {lab_pin.sym} 20 2340 2 0 {name=l214 sig_type=std_logic lab=VSS}
+T {20 x MR2} 80 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2340 0 0 {name=MRB3 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2310 2 0 {name=l217 sig_type=std_logic lab=RB2}
+C {lab_pin.sym} 400 2340 0 0 {name=l218 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 440 2370 2 0 {name=l219 sig_type=std_logic lab=RB3}
+C {lab_pin.sym} 440 2340 2 0 {name=l220 sig_type=std_logic lab=VSS}
+T {20 x MR3} 500 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2340 0 0 {name=MRB4 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2310 2 0 {name=l223 sig_type=std_logic lab=RB3}
+C {lab_pin.sym} 820 2340 0 0 {name=l224 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 860 2370 2 0 {name=l225 sig_type=std_logic lab=RB4}
+C {lab_pin.sym} 860 2340 2 0 {name=l226 sig_type=std_logic lab=VSS}
+T {20 x MR4} 920 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2340 0 0 {name=MRB5 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 2310 2 0 {name=l229 sig_type=std_logic lab=RB4}
+C {lab_pin.sym} 1240 2340 0 0 {name=l230 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 1280 2370 2 0 {name=l231 sig_type=std_logic lab=RB5}
+C {lab_pin.sym} 1280 2340 2 0 {name=l232 sig_type=std_logic lab=VSS}
+T {20 x MR5} 1340 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MRB6 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2570 2 0 {name=l235 sig_type=std_logic lab=RB5}
+C {lab_pin.sym} -20 2600 0 0 {name=l236 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 20 2630 2 0 {name=l237 sig_type=std_logic lab=RB6}
+C {lab_pin.sym} 20 2600 2 0 {name=l238 sig_type=std_logic lab=VSS}
+T {20 x MR6} 80 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2600 0 0 {name=MRB7 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2570 2 0 {name=l241 sig_type=std_logic lab=RB6}
+C {lab_pin.sym} 400 2600 0 0 {name=l242 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 440 2630 2 0 {name=l243 sig_type=std_logic lab=RB7}
+C {lab_pin.sym} 440 2600 2 0 {name=l244 sig_type=std_logic lab=VSS}
+T {20 x MR7} 500 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2600 0 0 {name=MRB8 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2570 2 0 {name=l247 sig_type=std_logic lab=RB7}
+C {lab_pin.sym} 820 2600 0 0 {name=l248 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 860 2630 2 0 {name=l249 sig_type=std_logic lab=RBS}
+C {lab_pin.sym} 860 2600 2 0 {name=l250 sig_type=std_logic lab=VSS}
+T {20 x MR8} 920 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=MSC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2570 2 0 {name=l253 sig_type=std_logic lab=RBS}
+C {lab_pin.sym} 1240 2600 0 0 {name=l254 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1280 2630 2 0 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2600 2 0 {name=l256 sig_type=std_logic lab=VSS}
+T {switch} 1340 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MNFB L=0.15 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2830 2 0 {name=l259 sig_type=std_logic lab=FN}
+C {lab_pin.sym} -20 2860 0 0 {name=l260 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 20 2890 2 0 {name=l261 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 2860 2 0 {name=l262 sig_type=std_logic lab=VSS}
+T {20 x MNF} 80 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2860 0 0 {name=MSD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2830 2 0 {name=l265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 2860 0 0 {name=l266 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 2890 2 0 {name=l267 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 440 2860 2 0 {name=l268 sig_type=std_logic lab=VDD}
+T {switch} 500 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2860 0 0 {name=MNKB L=2 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2830 2 0 {name=l271 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 2860 0 0 {name=l272 sig_type=std_logic lab=VND}
+C {lab_pin.sym} 860 2890 2 0 {name=l273 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 860 2860 2 0 {name=l274 sig_type=std_logic lab=VSS}
+T {20 x MNK} 920 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2860 0 0 {name=MSE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2830 2 0 {name=l277 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 1240 2860 0 0 {name=l278 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1280 2890 2 0 {name=l279 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2860 2 0 {name=l280 sig_type=std_logic lab=VSS}
+T {switch} 1340 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3120 0 0 {name=MRPB L=1 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3090 2 0 {name=l283 sig_type=std_logic lab=SP}
+C {lab_pin.sym} -20 3120 0 0 {name=l284 sig_type=std_logic lab=VRP}
+C {lab_pin.sym} 20 3150 2 0 {name=l285 sig_type=std_logic lab=VRP}
+C {lab_pin.sym} 20 3120 2 0 {name=l286 sig_type=std_logic lab=VDD}
+T {20 x MRP} 80 3080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3120 0 0 {name=MSF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3090 2 0 {name=l289 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 3120 0 0 {name=l290 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 3150 2 0 {name=l291 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 440 3120 2 0 {name=l292 sig_type=std_logic lab=VDD}
+T {switch} 500 3080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3120 0 0 {name=MSG L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3090 2 0 {name=l295 sig_type=std_logic lab=VRP}
+C {lab_pin.sym} 820 3120 0 0 {name=l296 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 860 3150 2 0 {name=l297 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 860 3120 2 0 {name=l298 sig_type=std_logic lab=VDD}
+T {switch} 920 3080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3120 0 0 {name=MPF1B L=0.35 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 3090 2 0 {name=l301 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 1240 3120 0 0 {name=l302 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 1280 3150 2 0 {name=l303 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 1280 3120 2 0 {name=l304 sig_type=std_logic lab=VRP}
+T {20 x MPF1} 1340 3080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MNSB L=2 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3350 2 0 {name=l307 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} -20 3380 0 0 {name=l308 sig_type=std_logic lab=VND}
+C {lab_pin.sym} 20 3410 2 0 {name=l309 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 20 3380 2 0 {name=l310 sig_type=std_logic lab=VSS}
+T {20 x MNS} 80 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3380 0 0 {name=MSH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3350 2 0 {name=l313 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 400 3380 0 0 {name=l314 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 440 3410 2 0 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 3380 2 0 {name=l316 sig_type=std_logic lab=VSS}
+T {switch} 500 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3380 0 0 {name=MPFB L=0.35 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 3350 2 0 {name=l319 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 820 3380 0 0 {name=l320 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 860 3410 2 0 {name=l321 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 860 3380 2 0 {name=l322 sig_type=std_logic lab=VBP}
+T {20 x MPF} 920 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3380 0 0 {name=MSI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3350 2 0 {name=l325 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1240 3380 0 0 {name=l326 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1280 3410 2 0 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 3380 2 0 {name=l328 sig_type=std_logic lab=VSS}
+T {switch} 1340 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3640 0 0 {name=MSJ L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3610 2 0 {name=l331 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 3640 0 0 {name=l332 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 3670 2 0 {name=l333 sig_type=std_logic lab=KP}
+C {lab_pin.sym} 20 3640 2 0 {name=l334 sig_type=std_logic lab=VDD}
+T {switch} 80 3600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3640 0 0 {name=MPKB L=2 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3610 2 0 {name=l337 sig_type=std_logic lab=KP}
+C {lab_pin.sym} 400 3640 0 0 {name=l338 sig_type=std_logic lab=IB_REC}
+C {lab_pin.sym} 440 3670 2 0 {name=l339 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 440 3640 2 0 {name=l340 sig_type=std_logic lab=VDD}
+T {20 x MPK} 500 3600 0 0 0.2 0.2 {}

@@ -35,3 +35,6 @@ on the 900 um2 of flying capacitor per stage, swung by 3 V in total over the
 six stages on each side, at 500 kHz. It is drawn from the stage nodes, not
 from IB_REC, and is not in the schematic, because the kit's MIM model has no
 plate parasitic.
+
+While the start-up boost runs (battery-tail note), the bias draws about 0.4 uA more. It ends about
+8 us after IB_REC flows and draws nothing afterwards.
