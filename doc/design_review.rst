@@ -99,16 +99,23 @@ or the main function fails in a case the specification covers) or minor.
        (about 1.2 pC, 110 to 130 us at 5 nA); the pce bench presets the
        batteries and hides it.
      - serious
-     - See section 2.
-     - See section 2.
+     - Each replica drives its battery bus through a source follower that
+       gives microamperes when a flying capacitor pulls the bus; follower
+       copies 20 times larger are switched in for about 8 us after power-up.
+       Still open: 7.5 us against 5 us after three recorded attempts.
+     - ``batstart`` from empty batteries (project row bat_settle); ``system``
+       starts with empty batteries.
    * - S2
      - The demodulator reference is set while the rectifier is unbiased; the
        RF peak falls from about 0.58 V to 0.39 V once the batteries charge, a
        drop larger than the ENV - REF offset, so DOUT falls with no
        modulation.
      - serious
-     - See section 2.
-     - See section 2.
+     - REF's bypass is held for about 2.3 us after POR_N rises, and the
+       offset covers the drift left after it. Still open: the system run at
+       tt loses DOUT after the delimiter (section 2, D1).
+     - ``demod`` from a ramped rail with the real POR; ``system`` from empty
+       batteries.
    * - S3
      - A clock buffer that rests high follows the rail from zero and scores a
        full swing at start-up, and a first edge late in the run counts.
@@ -121,4 +128,78 @@ or the main function fails in a case the specification covers) or minor.
 2. Findings on the design
 =========================
 
-This section is filled from the design runs.
+The design runs found the faults below. Each has a note with its cause and
+fix among the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - D1
+     - System bench at tt (first-cut rectifier and limiter): the rail falls
+       from 1.2 V to 0.88 V in the delimiter and settles near 0.99 V, well
+       below the 1.54 V of the pce bench, and DOUT stays low from the end of
+       the delimiter on: 5 of 6 preamble edges missed.
+     - fatal
+     - Open. The pce bench starts with settled batteries and the system bench
+       with empty ones, so the bias of the pump is the first suspect.
+     - ``system`` (main_typ, main_all)
+   * - D2
+     - The limiter's 1 pF feed-forward capacitor held the 1500 um shunt
+       partly on while the rail rose from zero, 3 to 4 uA near 0.8 V.
+     - serious
+     - Feed-forward 0.2 pF; start-up at ss, 0 C from 2.38 us to 2.03 us on
+       the same rectifier; phase margin 86 to 92 degrees.
+     - ``startup``, ``limit``, ``limloop``
+   * - D3
+     - The unbiased pump delivered about 1.5 uA while the rail rose, so the
+       rail reached 0.80 V at 2.5 us at tt.
+     - serious
+     - Start-up kick capacitors from each battery to the rails and a smaller
+       storage capacitor; 1.79 us at tt. Still over 2.0 us at ss and ff.
+     - ``startup`` (startup_time, startup_ring)
+   * - D4
+     - At a 1.95 V clamp the stage-6 battery node reaches about 2.25 V, so the
+       refresh switches of stage 6 (and stage 1 against the rail) see more
+       than 1.95 V.
+     - serious
+     - Open: needs cascoded end-stage refresh switches in isolated wells.
+     - ``limit`` (node voltages of stage 6 and stage 1)
+   * - D5
+     - The battery followers push one way only: a battery left above its
+       target drains at the follower's 5 nA, so the pMOS batteries sit up to
+       80 mV high at ff.
+     - minor
+     - Open.
+     - ``pce`` prints every battery against its replica.
+   * - D6
+     - The POR releases at 0.69 V at ff, 70 C on the 1 ms ramp, never
+       re-asserts on a falling rail, and drifts about -2.5 mV/K.
+     - serious
+     - Open: a PTAT term and a falling-rail detector are needed.
+     - ``por`` (por_release, por_reassert)
+   * - D7
+     - The demodulator fails at ff, 70 C and -3 dBm: DOUT falls early and
+       never rises after the pulse.
+     - serious
+     - Open.
+     - ``demod`` (demod_fall, demod_rise)
+   * - D8
+     - ibias's sinks spread -34% to +65% over corners and rail against the
+       +-30% of the plan, and the ring runs at 1.75 uA at ff, 1.8 V.
+     - minor
+     - Open; no row is missed by it.
+     - ``biasstart``, ``ring``
+   * - D9
+     - Whole-front-end runs cost about 45 to 90 s of CPU for each microsecond
+       of RF (about 370 MOSFETs against the 130 of the plan), so the whole
+       CI exceeds the 200 CPU-min of finding R9.
+     - serious
+     - Trapezoidal integration with KLU (section 2 of the simulation note);
+       the CPU of each run is printed by CI. Still over the budget.
+     - ``make cputime``

@@ -1,0 +1,91 @@
+=====================================
+ELARD UHF RFID front end datasheet
+=====================================
+
+1. Description
+==============
+
+ELARD is a passive UHF RFID and wake-up radio front end on SKY130 (sky130A).
+From 860 to 960 MHz power delivered through an L-match it makes a 1.2 to 1.8 V
+rail, a clock of about 2 MHz, a power-on reset, and the demodulated ASK data of
+the reader.
+
+The rectifier is a six-stage charge pump of complementary-switch cells after
+the CMOS UHF rectifier of "A passive UHF RFID tag chip with a dual-resolution
+temperature sensor in a 0.18 um standard CMOS process" (section 3.2). The nMOS
+switch of each cell conducts from the cell's input into its pump node and the
+pMOS switch from the pump node to the cell's output, so no gate hangs on a pump
+capacitor. Each gate sits on a floating battery that a switched-capacitor bias
+recharges from a replica every bias-clock period, which holds the switch just
+below threshold. The batteries of the end stages sit above VDD and below VSS.
+With the clock stopped the batteries are empty and the array works as a plain
+pump, which starts the rail.
+
+2. Pins
+=======
+
+The front end ``elard_fe`` has the following pins.
+
+=========  =========  ==================================================
+Pin        Direction  Function
+=========  =========  ==================================================
+RF         input      RF input, after the off-chip series inductor
+VDD        output     rectified rail, 1.2 to 1.8 V; the tag's storage
+                      capacitor is connected here
+VSS        supply     RF and circuit ground
+POR_N      output     power-on reset, low while the rail is not good
+CLK        output     clock of about 2 MHz, rail to rail
+DOUT       output     demodulated data, high while the carrier is on
+=========  =========  ==================================================
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold under the following conditions.
+
+==========================  ==================  ==============================
+Parameter                   Value               Note
+==========================  ==================  ==============================
+Input frequency             860 to 960 MHz
+Available input power       -10.7 to +5 dBm     from a 50 Ohm source
+Temperature                 0 to 70 C
+Rail                        1.2 to 1.8 V        limiter clamp at most 1.95 V
+Tag storage capacitance     at least 330 pF     for a Gen2 delimiter at
+                                                sensitivity
+Series inductor             32 nH, Q 30         off-chip
+Shunt capacitance at RF     0.41 pF             with a 0.1 pF pad
+==========================  ==================  ==============================
+
+4. Electrical characteristics
+=============================
+
+The figures below are from single ``signoff sim`` runs on the schematics; no
+block is drawn yet, so no figure is from an extracted layout. They are the
+figures of the project's results table, which names the bench and corner of
+each.
+
+=============================  ============  ==================================
+Parameter                      Limit         Schematic figure
+=============================  ============  ==================================
+PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 19.6% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.66 V (ss_cold)
+Start-up to 1.0 V on 2 pF      <= 2.0 us     1.09 to 2.03 us (missed at ss_cold)
+Limiter clamp, +5 dBm          <= 1.95 V     1.72 to 1.86 V
+Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
+Demodulator delay              <= 0.5 us     0.26 us worst (missed at ff_hot,
+                                             -3 dBm)
+POR release                    0.8-1.15 V    0.69 to 1.15 V (missed at ff_hot)
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.32 uA
+=============================  ============  ==================================
+
+The curves of PCE against input power and of start-up are not plotted yet, and
+the area is not known until the rectifier is drawn.
+
+5. Application
+==============
+
+The match is one series inductor and a shunt capacitance at RF. It was tuned
+once at 915 MHz and the typical corner for the geometric mean of the
+rectifier's input resistance at -5 dBm into 20 kOhm and at -10.7 dBm into
+200 kOhm. The storage capacitor on VDD must hold the rail through a 12.5 us
+delimiter at 80% ASK depth, so at least 330 pF is needed at sensitivity.

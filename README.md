@@ -1,0 +1,96 @@
+# ELARD
+
+ELARD is a passive UHF RFID and wake-up radio front end on SKY130 (sky130A). It turns 860 to 960 MHz
+power into a 1.2 to 1.8 V rail for a passive tag, clocks itself, holds the tag in reset until the rail is
+good, and recovers the reader's ASK data. Its main figure is 1.2 V into 200 kOhm at -10.7 dBm available.
+
+The rectifier is a six-stage charge pump of complementary-switch cells. In each cell the nMOS and pMOS
+switch gates sit on floating batteries that a switched-capacitor bias charges from replicas, so each switch
+is held just below threshold and no gate hangs on a pump capacitor. A current-starved ring clocks that bias,
+a shunt limiter caps the rail, a source-follower envelope detector and a hysteretic comparator recover the
+ASK envelope, and a power-on reset holds the tag until the rail is good.
+
+## 1. Block diagram
+
+```
+ 50 ohm --- L-match ---+--- RF ---------------------------------------------+
+ (bench)  (off-core L) |                                                    |
+             +---------+------------+                          +------------+-----------+
+             | rect_array           |-- VDD --+----------------| envdet --> hcomp       |-- DOUT
+             | 6 rect_cell, SC bias |         |                +-------------^----------+
+             +----^----------^------+         |                              | POR_N
+                  | PH1 PH2 PH1B PH2B         +-- limiter                    |
+             +----+----------+------+         +-- ibias: IB_RING IB_ENV IB_CMP IB_REC
+             | ring_osc, /4, phases |-- CLK   +-- por -------------> POR_N
+             +----------------------+         +-- tag load (200 kOhm || C_L)
+```
+
+| cell | form | ports |
+|---|---|---|
+| rect_array | xschem | RF VDD VSS PH1 PH2 PH1B PH2B IB_REC |
+| ring_osc | xschem | VDD VSS IB PH1 PH2 PH1B PH2B CLK |
+| ibias | xschem | VDD VSS IB_RING IB_ENV IB_CMP IB_REC |
+| limiter | xschem | VDD VSS |
+| envdet | xschem | RF VDD VSS IB POR_N ENV REF |
+| hcomp | xschem | VDD VSS IB INP INN OUT |
+| por | xschem | VDD VSS POR_N |
+| demod | SPICE (`spice/demod.spice`) | RF VDD VSS IB_ENV IB_CMP POR_N DOUT |
+| elard_fe | SPICE (`spice/elard_fe.spice`) | RF VDD VSS POR_N CLK DOUT |
+
+## 2. Results
+
+Figures below come from `signoff sim` runs of the named bench on the schematics (no block is drawn
+yet), one run each, at the corners named; the corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and
+ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
+locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
+`signoff run` signs the design off, and this design is not signed off: every unmet row stands in
+`signoff/pending` with its best figure.
+
+| row | limit | figure | bench, corner (schematic) | state |
+|---|---|---|---|---|
+| pce_m5dbm | >= 15% | 19.6% tt 960 MHz (the pce deck run by hand); 18.3% / 18.9% ss_cold 960 / 860 MHz; 17.4% ff_hot 960 MHz | pce | met where run |
+| vout_sens | >= 1.2 V | 1.66 V ss_cold; 1.35 V ff_hot | pce | met where run |
+| startup_time | <= 2.0 us | 1.79 us tt; 2.03 us ss_cold; 1.09 us ff_hot | startup | missed at ss_cold |
+| startup_ring | >= 90% | 100% tt and ff_hot; 0% ss_cold | startup | missed at ss_cold |
+| bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
+| lim_clamp | <= 1.95 V | 1.72 V tt; 1.86 V ss_cold | limit | met where run |
+| lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner | met |
+| lim_pm | >= 45 deg | 86 deg worst | limloop, every corner, 10 uA to 2 mA | met |
+| demod_fall, demod_rise | <= 0.5 us | 0.26 us worst at tt and ss_cold; DOUT early and stuck at ff_hot, -3 dBm | demod | missed at ff_hot, -3 dBm |
+| por_release | 0.8 to 1.15 V | 0.80 to 1.15 V at tt and ss_cold; 0.69 V ff_hot, 1 ms ramp | por | missed at ff_hot |
+| iq_budget | <= 2.0 uA | 1.32 uA (ring 0.34, bias 0.09, demodulator 0.89, POR 0.0001) | iq, tt, 1.2 V | met |
+| main_typ | 0 errors | 5 frame errors, rail minimum 0.88 V | system, tt (first-cut rectifier and limiter) | missed |
+| bias_start_0v8 | <= 1.0 us | 0.69 us | biasstart, ss_cold, 0.8 V | met |
+| ring_swing_0v8 | >= 90% | 103% | ring, ss_cold, 0.8 V | met |
+| ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner | met |
+| bat_settle | <= 5 us | 7.5 us | batstart, tt | missed |
+| por_reassert | 0.3 to 0.7 V | never re-asserts | por | missed |
+
+The model, the logic, the flow and the drawn rectifier are not built yet; their rows stand in
+`signoff/pending`. The last whole `signoff run` and the CPU time of each bench are printed by CI.
+
+## 3. Use
+
+The project needs the sign-off tool `signoff`, with ngspice 45, xschem and the sky130A kit under
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`.
+
+```
+make          # netlists the schematics and runs the main job: the system bench at tt
+make test     # measurement tests, then signoff run signoff/elard.toml, whole
+```
+
+`.ci/run` installs what is missing and calls `make test`. `make cputime` prints the time of each bench run
+of the last `signoff run`.
+
+## 4. Layout of the project
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics and symbols |
+| `spice/` | upper levels, by hand |
+| `bench/` | ngspice benches, the RF source and the L-match |
+| `measure/` | PCE, start-up and frame measurements (product code) |
+| `tests/` | measurement tests and their cases |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, design notes, datasheet |
