@@ -59,21 +59,21 @@ Shunt capacitance at RF     0.41 pF             with a 0.1 pF pad
 4. Electrical characteristics
 =============================
 
-The figures below are from single ``signoff sim`` runs on the schematics; no
-block is drawn yet, so no figure is from an extracted layout. They are the
+The figures below are from runs on the schematics; no block is drawn yet, so
+no figure is from an extracted layout. They are the
 figures of the project's results table, which names the bench and corner of
 each.
 
 =============================  ============  ==================================
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
-PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 19.6% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.66 V (ss_cold)
-Start-up to 1.0 V on 2 pF      <= 2.0 us     1.09 to 2.03 us (missed at ss_cold)
-Limiter clamp, +5 dBm          <= 1.95 V     1.72 to 1.86 V
+PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 23.0% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.68 V (ss_cold)
+Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 2.03 us (missed at ss_cold)
+Limiter clamp, +5 dBm          <= 1.95 V     1.56 to 1.86 V
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
-Demodulator delay              <= 0.5 us     0.26 us worst (missed at ff_hot,
-                                             -3 dBm)
+Demodulator delay              <= 0.5 us     0.28 us worst (rise early at
+                                             ss_cold, -10.7 dBm)
 POR release                    0.8-1.15 V    0.69 to 1.15 V (missed at ff_hot)
 Blocks' current, 1.2 V, tt     <= 2.0 uA     1.32 uA
 =============================  ============  ==================================

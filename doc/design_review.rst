@@ -184,11 +184,13 @@ fix among the design notes.
      - Open: a PTAT term and a falling-rail detector are needed.
      - ``por`` (por_release, por_reassert)
    * - D7
-     - The demodulator fails at ff, 70 C and -3 dBm: DOUT falls early and
-       never rises after the pulse.
+     - With the first-cut rectifier the demodulator failed at ff, 70 C and
+       -3 dBm (DOUT early, no rise after the pulse). With the current
+       rectifier and limiter it passes there, but at ss, 0 C and -10.7 dBm
+       DOUT rises 0.08 us before the envelope's edge.
      - serious
      - Open.
-     - ``demod`` (demod_fall, demod_rise)
+     - ``demod`` (demod_rise)
    * - D8
      - ibias's sinks spread -34% to +65% over corners and rail against the
        +-30% of the plan, and the ring runs at 1.75 uA at ff, 1.8 V.

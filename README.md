@@ -39,8 +39,9 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 
 ## 2. Results
 
-Figures below come from `signoff sim` runs of the named bench on the schematics (no block is drawn
-yet), one run each, at the corners named; the corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and
+Figures below come from runs of the named bench on the schematics (no block is drawn yet): the
+pce, startup, limit and demod figures from the last whole `signoff run` before landing, the others
+from `signoff sim` runs of the same cells, one run each, at the corners named; the corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and
 ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
 locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
 `signoff run` signs the design off, and this design is not signed off: every unmet row stands in
@@ -48,15 +49,15 @@ locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGN
 
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
-| pce_m5dbm | >= 15% | 19.6% tt 960 MHz (the pce deck run by hand); 18.3% / 18.9% ss_cold 960 / 860 MHz; 17.4% ff_hot 960 MHz | pce | met where run |
-| vout_sens | >= 1.2 V | 1.66 V ss_cold; 1.35 V ff_hot | pce | met where run |
-| startup_time | <= 2.0 us | 1.79 us tt; 2.03 us ss_cold; 1.09 us ff_hot | startup | missed at ss_cold |
+| pce_m5dbm | >= 15% | 21.5% / 20.0% tt 860 / 960 MHz; 23.0% / 21.0% ss_cold; 18.7% / 17.4% ff_hot | pce, every corner | met |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot (run of the rectifier before its last start-up change) | pce | met |
+| startup_time | <= 2.0 us | 1.00 us tt; 2.03 us ss_cold; 1.09 us ff_hot | startup, every corner | missed at ss_cold |
 | startup_ring | >= 90% | 100% tt and ff_hot; 0% ss_cold | startup | missed at ss_cold |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
-| lim_clamp | <= 1.95 V | 1.72 V tt; 1.86 V ss_cold | limit | met where run |
+| lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot | limit, every corner | met |
 | lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner | met |
 | lim_pm | >= 45 deg | 86 deg worst | limloop, every corner, 10 uA to 2 mA | met |
-| demod_fall, demod_rise | <= 0.5 us | 0.26 us worst at tt and ss_cold; DOUT early and stuck at ff_hot, -3 dBm | demod | missed at ff_hot, -3 dBm |
+| demod_fall, demod_rise | <= 0.5 us | fall 0.04 to 0.28 us; rise 0.05 to 0.24 us, but -0.08 us (early, one bit error) at ss_cold, -10.7 dBm | demod, every corner, both powers | fall met; rise missed at ss_cold |
 | por_release | 0.8 to 1.15 V | 0.80 to 1.15 V at tt and ss_cold; 0.69 V ff_hot, 1 ms ramp | por | missed at ff_hot |
 | iq_budget | <= 2.0 uA | 1.32 uA (ring 0.34, bias 0.09, demodulator 0.89, POR 0.0001) | iq, tt, 1.2 V | met |
 | main_typ | 0 errors | 5 frame errors, rail minimum 0.88 V | system, tt (first-cut rectifier and limiter) | missed |
