@@ -30,10 +30,12 @@ set num_threads=1
 tran 1n 6u 0 27p
 linearize v(dout) v(env)
 
+* Delays run from the 10% point of each envelope edge, 0.1 us before its
+* midpoint: a strong carrier trips the detector before the midpoint.
 * Edges of DOUT through vdd/2 are counted point by point on a 1 ns grid.
 let vh    = @vsup[pwl][3]/2
-let tf    = 3.6e-6
-let tr    = 5.6e-6
+let tf    = 3.5e-6
+let tr    = 5.5e-6
 let tt    = time
 let vd    = v(dout)
 let n     = length(tt)

@@ -9,6 +9,7 @@ Vsup  sup  0    pwl(0 0 {tramp} {vdd} {tramp+20u} {vdd} {tramp+220u} 0)
 Rsup  sup  vdd  100
 
 Xdut  vdd  0    por_n  por
+Cpor  por_n  0    10f    $ envdet and decoder inputs
 
 .control
 set num_threads=1

@@ -25,13 +25,13 @@ C {lab_pin.sym} 600 300 2 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 640 330 0 0 {name=l7 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 640 300 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {tail reference feed} 690 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 300 0 0 {name=MNT L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 300 0 0 {name=MNT L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 270 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail diode} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 300 0 0 {name=MT L=2 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail diode, small gate area: settles within 1 us} 1210 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 300 0 0 {name=MT L=1 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}

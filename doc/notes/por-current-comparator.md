@@ -14,3 +14,6 @@ The detector was replaced by a high-Vt pMOS that charges the hold capacitor into
 with a regular-Vt pMOS in the output driver so that POR_N can't rise on a low rail. It draws under
 1 nA once released. Its release follows one pMOS threshold, so it drifts about -2.5 mV/K and misses
 the window at ff 70 C (see por-release-drift.md).
+
+That detector was replaced in turn by a comparison of a diode stack with a single high-Vt pMOS, whose
+thresholds cancel (see the release note).
