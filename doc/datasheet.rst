@@ -68,18 +68,29 @@ each.
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
 PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 23.0% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.68 V (ss_cold)
-Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 2.03 us (missed at ss_cold)
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.54 V (tt), 1.68 V (ss_cold)
+                                             from preset batteries; see
+                                             below
+Start-up to 1.0 V on 2 pF      <= 2.0 us     0.99 to 1.96 us
 Limiter clamp, +5 dBm          <= 1.95 V     1.56 to 1.86 V
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
-Demodulator delay              <= 0.5 us     0.28 us worst (rise early at
-                                             ss_cold, -10.7 dBm)
-POR release                    0.8-1.15 V    0.69 to 1.15 V (missed at ff_hot)
-Blocks' current, 1.2 V, tt     <= 2.0 uA     1.32 uA
+Demodulator delay              <= 0.5 us     0.41 us worst (fall, ss_cold,
+                                             -3 dBm)
+POR release                    0.8-1.15 V    0.82 to 1.13 V
+POR re-assert                  0.3-0.7 V     0.59 to 0.64 V
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.24 uA
+Preamble at tt, 330 pF         0 errors      0 frame errors
 =============================  ============  ==================================
 
-The curves of PCE against input power and of start-up are not plotted yet, and
-the area is not known until the rectifier is drawn.
+The output figure comes from the pce bench, whose rail and batteries start
+preset near 1.6 V. From empty batteries the system bench's rail settles near
+0.99 V between pulses at tt and falls through the run at ss_cold and ff_hot;
+this is an open fault of the design (rail_from_empty in the pending list).
+
+The plot of the system bench at tt (rail, received envelope, POR_N and DOUT)
+is doc/img/system_tt.png. The curves of PCE against input power and of
+start-up are not plotted yet, and the area is not known until the rectifier
+is drawn.
 
 5. Application
 ==============

@@ -102,7 +102,9 @@ or the main function fails in a case the specification covers) or minor.
      - Each replica drives its battery bus through a source follower that
        gives microamperes when a flying capacitor pulls the bus; follower
        copies 20 times larger are switched in for about 8 us after power-up.
-       Still open: 7.5 us against 5 us after three recorded attempts.
+       Still open: three recorded attempts gave 14.4, 10.3 and 7.5 us
+       against 5 us; the current cells give 8.4 us (batstart, tt, signoff
+       sim, schematic).
      - ``batstart`` from empty batteries (project row bat_settle); ``system``
        starts with empty batteries.
    * - S2
@@ -111,9 +113,11 @@ or the main function fails in a case the specification covers) or minor.
        drop larger than the ENV - REF offset, so DOUT falls with no
        modulation.
      - serious
-     - REF's bypass is held for about 2.3 us after POR_N rises, and the
-       offset covers the drift left after it. Still open: the system run at
-       tt loses DOUT after the delimiter (section 2, D1).
+     - REF's bypass is released by its own delay after POR_N, the offset
+       grows with the carrier, and REF leaks down at about 6.6 mV/us, so it
+       follows a carrier that weakens as the batteries charge or as the rail
+       recharges. The system bench at tt, from empty batteries, gives no frame
+       error (signoff sim, schematic).
      - ``demod`` from a ramped rail with the real POR; ``system`` from empty
        batteries.
    * - S3
@@ -146,8 +150,14 @@ fix among the design notes.
        below the 1.54 V of the pce bench, and DOUT stays low from the end of
        the delimiter on: 5 of 6 preamble edges missed.
      - fatal
-     - Open. The pce bench starts with settled batteries and the system bench
-       with empty ones, so the bias of the pump is the first suspect.
+     - The lost DOUT came from the reference, which only leaked down at
+       1.8 mV/us and stayed above a weaker carrier; it now leaks at about
+       6.6 mV/us, and main_typ is met at tt: 0 frame errors, rail minimum
+       0.885 V (signoff sim, schematic). The rail is still open: near 0.99 V
+       between pulses at tt, and at ss, 0 C and ff, 70 C it falls throughout
+       the run (to 0.58 V and 0.51 V, five frame errors each), against the
+       1.54 V that the pce bench reads from preset batteries (pending key
+       rail_from_empty).
      - ``system`` (main_typ, main_all)
    * - D2
      - The limiter's 1 pF feed-forward capacitor held the 1500 um shunt
@@ -161,7 +171,10 @@ fix among the design notes.
        rail reached 0.80 V at 2.5 us at tt.
      - serious
      - Start-up kick capacitors from each battery to the rails and a smaller
-       storage capacitor; 1.79 us at tt. Still over 2.0 us at ss and ff.
+       storage capacitor. With the second pass on the POR and the
+       demodulator the startup bench gives 0.99 us at tt, 1.96 us at ss, 0 C
+       and 1.20 us at ff, 70 C, with a whole CLK period by 2.0 us at each
+       (signoff sim, schematic); the margin at ss, 0 C is 43 ns.
      - ``startup`` (startup_time, startup_ring)
    * - D4
      - At a 1.95 V clamp the stage-6 battery node reaches about 2.25 V, so the
@@ -181,15 +194,23 @@ fix among the design notes.
      - The POR releases at 0.69 V at ff, 70 C on the 1 ms ramp, never
        re-asserts on a falling rail, and drifts about -2.5 mV/K.
      - serious
-     - Open: a PTAT term and a falling-rail detector are needed.
-     - ``por`` (por_release, por_reassert)
+     - The release compares a diode stack with a high-Vt pMOS, whose
+       thresholds largely cancel, and a low-Vt copy of that comparison
+       re-asserts the reset. The por bench gives a release of 0.82 to 1.13 V
+       on both ramps and a re-assert at 0.59 to 0.64 V at every corner
+       (signoff sim, schematic).
+     - ``por`` (por_release, project row por_reassert)
    * - D7
      - With the first-cut rectifier the demodulator failed at ff, 70 C and
        -3 dBm (DOUT early, no rise after the pulse). With the current
        rectifier and limiter it passes there, but at ss, 0 C and -10.7 dBm
        DOUT rises 0.08 us before the envelope's edge.
      - serious
-     - Open.
+     - The second pass on the demodulator (sink settling, an offset that grows
+       with the carrier, a bypass released by its own delay) and the bench's
+       delays taken from the 10% point of each envelope edge: fall 0.17 to
+       0.41 us and rise 0.26 to 0.30 us at every corner and both powers, no
+       bit error (signoff sim, schematic).
      - ``demod`` (demod_rise)
    * - D8
      - ibias's sinks spread -34% to +65% over corners and rail against the

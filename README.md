@@ -39,10 +39,12 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 
 ## 2. Results
 
-Figures below come from runs of the named bench on the schematics (no block is drawn yet): the
-pce, startup, limit and demod figures from the last whole `signoff run` before landing, the others
-from `signoff sim` runs of the same cells, one run each, at the corners named; the corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and
-ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
+Figures below come from runs of the named bench on the schematics (no block is drawn yet). The pce,
+limit, limleak, limloop and biasstart figures are from the CI run of `signoff run` on the cells before
+the second pass on the POR and the demodulator (that pass changed neither the rectifier nor the
+limiter); every other figure is from a `signoff sim` run of the bench on the current cells, one run
+each, at the corners named. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot
+(ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
 locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
 `signoff run` signs the design off, and this design is not signed off: every unmet row stands in
 `signoff/pending` with its best figure.
@@ -50,22 +52,32 @@ locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGN
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
 | pce_m5dbm | >= 15% | 21.5% / 20.0% tt 860 / 960 MHz; 23.0% / 21.0% ss_cold; 18.7% / 17.4% ff_hot | pce, every corner | met |
-| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot (run of the rectifier before its last start-up change) | pce | met |
-| startup_time | <= 2.0 us | 1.00 us tt; 2.03 us ss_cold; 1.09 us ff_hot | startup, every corner | missed at ss_cold |
-| startup_ring | >= 90% | 100% tt and ff_hot; 0% ss_cold | startup | missed at ss_cold |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; met at ff_hot in that CI run (its figure was not kept); rail and batteries start preset near 1.6 V (see rail_from_empty below) | pce | met on its bench |
+| startup_time | <= 2.0 us | 0.99 us tt; 1.96 us ss_cold; 1.20 us ff_hot | startup, every corner | met |
+| startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
 | lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot | limit, every corner | met |
 | lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner | met |
 | lim_pm | >= 45 deg | 86 deg worst | limloop, every corner, 10 uA to 2 mA | met |
-| demod_fall, demod_rise | <= 0.5 us | fall 0.04 to 0.28 us; rise 0.05 to 0.24 us, but -0.08 us (early, one bit error) at ss_cold, -10.7 dBm | demod, every corner, both powers | fall met; rise missed at ss_cold |
-| por_release | 0.8 to 1.15 V | 0.80 to 1.15 V at tt and ss_cold; 0.69 V ff_hot, 1 ms ramp | por | missed at ff_hot |
-| iq_budget | <= 2.0 uA | 1.32 uA (ring 0.34, bias 0.09, demodulator 0.89, POR 0.0001) | iq, tt, 1.2 V | met |
-| main_typ | 0 errors | 5 frame errors, rail minimum 0.88 V | system, tt (first-cut rectifier and limiter) | missed |
+| demod_fall | <= 0.5 us | 0.17 to 0.41 us (worst ss_cold, -3 dBm) | demod, every corner, both powers | met |
+| demod_rise | <= 0.5 us | 0.26 to 0.30 us | demod, every corner, both powers | met |
+| demod_mismatch | 0 bits | 0 bit errors in 2 samples at each power; 0 in 10 samples at each power before the reference leak was raised | demod, tt | met in the runs made |
+| por_release | 0.8 to 1.15 V | 0.82 to 1.13 V (1.13 V ss_cold, 10 us ramp) | por, every corner, 10 us and 1 ms ramps | met |
+| por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner | met |
+| iq_budget | <= 2.0 uA | 1.24 uA (ring 0.34, bias 0.09, demodulator 0.74, POR 0.07) | iq, tt, 1.2 V | met |
+| main_typ | 0 errors | 0 frame errors; DOUT within 0.29 us of each edge; rail minimum 0.885 V | system, tt | met |
+| main_all | 0 errors | 0 tt; 5 ss_cold (rail down to 0.58 V); 5 ff_hot (rail down to 0.51 V, one fall of POR_N) | system, every corner | missed at ss_cold and ff_hot |
 | bias_start_0v8 | <= 1.0 us | 0.69 us | biasstart, ss_cold, 0.8 V | met |
 | ring_swing_0v8 | >= 90% | 103% | ring, ss_cold, 0.8 V | met |
 | ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner | met |
-| bat_settle | <= 5 us | 7.5 us | batstart, tt | missed |
-| por_reassert | 0.3 to 0.7 V | never re-asserts | por | missed |
+| bat_settle | <= 5 us | 8.4 us | batstart, tt | missed |
+
+![system bench at tt](doc/img/system_tt.png)
+
+The system bench at tt (plot above, made by `tools/plot_frame.gp` from that run) shows the open fault
+in the rail: from 1.2 V with empty batteries it settles near 0.99 V between pulses, well under the
+1.54 V that the pce bench reads from its preset batteries, and at ss_cold and ff_hot it falls through
+the whole run. It stands in `signoff/pending` as rail_from_empty.
 
 The model, the logic, the flow and the drawn rectifier are not built yet; their rows stand in
 `signoff/pending`. The last whole `signoff run` and the CPU time of each bench are printed by CI.

@@ -6,16 +6,20 @@ limiter): POR_N released at 0.15 us and CLK ran throughout, DOUT followed the de
 4.1 us and then stayed low to the end of the run. Five of the six preamble edges were missed. The rail
 fell from 1.2 V to 0.88 V by the end of the delimiter and settled near 0.99 V.
 
+With the second pass on the POR and the demodulator, a run that saved ENV, REF and the follower bias
+(signoff sim system, tt, schematic, extra saves in a scratch copy of the bench) gave three frame
+errors: DOUT came back 0.32 us after the delimiter, but fell at 37.7 us, before the RTcal pulse,
+and did not rise after it.
+
 ## Cause
-Open. Two suspects, neither confirmed by a run with the detector's inner nodes saved:
-- The rail. The first-cut rectifier started with empty batteries and did not recover: 1.11 V at 4 us
-  and falling. A 12 us CW run of the rectifier of the start-up fix (kick capacitors and follower
-  boost) from the same start holds 1.12 V at 3 us and climbs to 1.22 V at 12 us, with the stage-1
-  nMOS battery at 0.41 V against a 0.50 V target.
-- The reference. During the 12.5 us delimiter REF slews down towards the low envelope through its
-  pseudo-resistor; if the detector's follower bias also sags with the rail at 0.88 V, ENV may not
-  climb back over REF when the carrier returns.
+The reference, not the rail. The follower bias VB held at 0.78 V throughout. Between the pulses ENV
+drifted down with the carrier (0.58 V after the delimiter, 0.54 V at 36 us) while REF, which could
+only leak down at about 1.8 mV/us, stayed at 0.54 to 0.56 V, so ENV crossed under REF with the
+carrier on. The cause in the reference is in the note on the reference hold.
 
 ## Fix
-None yet. The next system run, with the current rectifier and limiter, and a run that saves ENV, REF
-and the follower bias through the delimiter, decide between the two.
+The reference leaks down at about 6.6 mV/us (see the note on the reference hold). The system bench
+at tt then gives no frame error: DOUT follows all six edges within 0.29 us, POR_N never falls and
+the rail's minimum is 0.885 V (signoff sim system, tt, schematic). At ss, 0 C and ff, 70 C the same
+run still gives five frame errors, because the rail falls throughout the run (to 0.58 V and 0.51 V):
+the rail is the open part, listed in the pending list.
