@@ -83,9 +83,11 @@ Preamble at tt, 330 pF         0 errors      0 frame errors
 =============================  ============  ==================================
 
 The output figure comes from the pce bench, whose rail and batteries start
-preset near 1.6 V. From empty batteries the system bench's rail settles near
-0.99 V between pulses at tt and falls through the run at ss_cold and ff_hot;
-this is an open fault of the design (rail_from_empty in the pending list).
+preset near 1.6 V. From empty batteries under CW the rail climbs to 1.44 V at
+30 us (tt), but in the system bench, once a delimiter has taken it to about
+0.9 V, it stays near 0.99 V between pulses at tt and falls through the run at
+ss_cold and ff_hot; this is an open fault of the design (rail_low_state in the
+pending list).
 
 The plot of the system bench at tt (rail, received envelope, POR_N and DOUT)
 is doc/img/system_tt.png. The curves of PCE against input power and of

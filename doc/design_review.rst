@@ -155,9 +155,9 @@ fix among the design notes.
        6.6 mV/us, and main_typ is met at tt: 0 frame errors, rail minimum
        0.885 V (signoff sim, schematic). The rail is still open: near 0.99 V
        between pulses at tt, and at ss, 0 C and ff, 70 C it falls throughout
-       the run (to 0.58 V and 0.51 V, five frame errors each), against the
-       1.54 V that the pce bench reads from preset batteries (pending key
-       rail_from_empty).
+       the run (to 0.58 V and 0.51 V, five frame errors each), while a CW run
+       from the same start climbs to 1.44 V at 30 us at tt: once near 1.0 V
+       the rail does not climb again within the run (pending key rail_low_state).
      - ``system`` (main_typ, main_all)
    * - D2
      - The limiter's 1 pF feed-forward capacitor held the 1500 um shunt

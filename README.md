@@ -52,7 +52,7 @@ locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGN
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
 | pce_m5dbm | >= 15% | 21.5% / 20.0% tt 860 / 960 MHz; 23.0% / 21.0% ss_cold; 18.7% / 17.4% ff_hot | pce, every corner | met |
-| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; met at ff_hot in that CI run (its figure was not kept); rail and batteries start preset near 1.6 V (see rail_from_empty below) | pce | met on its bench |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; met at ff_hot in that CI run (its figure was not kept); rail and batteries start preset near 1.6 V (see rail_low_state below) | pce | met on its bench |
 | startup_time | <= 2.0 us | 0.99 us tt; 1.96 us ss_cold; 1.20 us ff_hot | startup, every corner | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
@@ -75,9 +75,12 @@ locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGN
 ![system bench at tt](doc/img/system_tt.png)
 
 The system bench at tt (plot above, made by `tools/plot_frame.gp` from that run) shows the open fault
-in the rail: from 1.2 V with empty batteries it settles near 0.99 V between pulses, well under the
-1.54 V that the pce bench reads from its preset batteries, and at ss_cold and ff_hot it falls through
-the whole run. It stands in `signoff/pending` as rail_from_empty.
+in the rail: from 1.2 V with empty batteries it falls to 0.885 V in the delimiter and then stays near
+0.99 V between pulses, and at ss_cold and ff_hot it falls through the whole run. A CW run from the
+same start at tt (a scratch copy of the system bench with the envelope held at 1, 30 us, signoff sim)
+climbs from 1.11 V at 4 us to 1.44 V at 30 us, still rising, towards the 1.54 V that vout_sens
+reports; in the system run, once the rail has fallen near 1.0 V, it does not climb again within the
+run. It stands in `signoff/pending` as rail_low_state.
 
 The model, the logic, the flow and the drawn rectifier are not built yet; their rows stand in
 `signoff/pending`. The last whole `signoff run` and the CPU time of each bench are printed by CI.

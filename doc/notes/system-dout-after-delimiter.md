@@ -21,5 +21,9 @@ carrier on. The cause in the reference is in the note on the reference hold.
 The reference leaks down at about 6.6 mV/us (see the note on the reference hold). The system bench
 at tt then gives no frame error: DOUT follows all six edges within 0.29 us, POR_N never falls and
 the rail's minimum is 0.885 V (signoff sim system, tt, schematic). At ss, 0 C and ff, 70 C the same
-run still gives five frame errors, because the rail falls throughout the run (to 0.58 V and 0.51 V):
-the rail is the open part, listed in the pending list.
+run still gives five frame errors, because the rail falls throughout the run (to 0.58 V and 0.51 V).
+Under CW from the same start (scratch copy of the bench, envelope held at 1, tt) the rail climbs
+from 1.11 V at 4 us to 1.44 V at 30 us, so the pump recovers from empty batteries when the carrier
+stays on, but after a delimiter has taken the rail near 0.9 V it does not climb past 0.99 V within the
+run. That is the open part,
+listed in the pending list as rail_low_state.
