@@ -40,10 +40,11 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 ## 2. Results
 
 Figures below come from runs of the named bench on the schematics (no block is drawn yet). The pce,
-limit, limleak, limloop and biasstart figures are from the CI run of `signoff run` on the cells before
-the second pass on the POR and the demodulator (that pass changed neither the rectifier nor the
-limiter); every other figure is from a `signoff sim` run of the bench on the current cells, one run
-each, at the corners named. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot
+limit, limleak, limloop, biasstart and ring figures are from runs on the cells before the second pass
+on the POR and the demodulator (a whole `signoff run` in a clean clone, stopped before its verdict,
+and a `signoff sim` run of ring); that pass changed neither the rectifier, the limiter,
+the bias nor the ring. Every other figure is from a `signoff sim` run of the bench on the current
+cells, one run each, at the corners named. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot
 (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
 locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
 `signoff run` signs the design off, and this design is not signed off: every unmet row stands in
@@ -109,4 +110,5 @@ of the last `signoff run`.
 | `measure/` | PCE, start-up and frame measurements (product code) |
 | `tests/` | measurement tests and their cases |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes, datasheet |
+| `doc/` | design review table, design notes, datasheet, plots (`doc/img`) |
+| `tools/` | CPU time of each bench run; the plot generator |
