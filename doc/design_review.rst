@@ -224,5 +224,8 @@ fix among the design notes.
        CI exceeds the 200 CPU-min of finding R9.
      - serious
      - Trapezoidal integration with KLU (section 2 of the simulation note);
-       the CPU of each run is printed by CI. Still over the budget.
+       the CPU of each run is printed by CI. Still over the budget: about
+       770 CPU-min (pending key cpu_budget), and on 8 cores the three system
+       runs, queued last, are estimated to end about 130 min after the start
+       of CI.
      - ``make cputime``
