@@ -67,10 +67,10 @@ each.
 =============================  ============  ==================================
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
-PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 23.0% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.54 V (tt), 1.68 V (ss_cold)
-                                             from preset batteries; see
-                                             below
+PCE, -5 dBm, 20 kOhm           >= 15%        17.3 to 22.9% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.68 V
+                                             (ss_cold) from preset
+                                             batteries; see below
 Start-up to 1.0 V on 2 pF      <= 2.0 us     0.99 to 1.96 us
 Limiter clamp, +5 dBm          <= 1.95 V     1.56 to 1.86 V
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA

@@ -39,21 +39,19 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 
 ## 2. Results
 
-Figures below come from runs of the named bench on the schematics (no block is drawn yet). The pce,
-limit, limleak, limloop, biasstart and ring figures are from runs on the cells before the second pass
-on the POR and the demodulator (a whole `signoff run` in a clean clone, stopped before its verdict,
-and a `signoff sim` run of ring); that pass changed neither the rectifier, the limiter,
-the bias nor the ring. Every other figure is from a `signoff sim` run of the bench on the current
-cells, one run each, at the corners named. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot
-(ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
+Figures below come from runs of the named bench on the schematics (no block is drawn yet). The
+system and batstart figures are from `signoff sim` runs on the current cells; every other figure is
+from a run of `.ci/run` in a clean clone of the cells as they are now, whose system and batstart runs
+had not finished when these figures were taken, so its verdict line was not seen. The corners are tt
+(1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
 locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
 `signoff run` signs the design off, and this design is not signed off: every unmet row stands in
 `signoff/pending` with its best figure.
 
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
-| pce_m5dbm | >= 15% | 21.5% / 20.0% tt 860 / 960 MHz; 23.0% / 21.0% ss_cold; 18.7% / 17.4% ff_hot | pce, every corner | met |
-| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; met at ff_hot in that CI run (its figure was not kept); rail and batteries start preset near 1.6 V (see rail_low_state below) | pce | met on its bench |
+| pce_m5dbm | >= 15% | 21.5% / 19.9% tt 860 / 960 MHz; 22.9% / 20.8% ss_cold; 18.6% / 17.3% ff_hot | pce, every corner | met |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot; rail and batteries start preset near 1.6 V (see rail_low_state below) | pce | met on its bench |
 | startup_time | <= 2.0 us | 0.99 us tt; 1.96 us ss_cold; 1.20 us ff_hot | startup, every corner | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
@@ -62,14 +60,14 @@ locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGN
 | lim_pm | >= 45 deg | 86 deg worst | limloop, every corner, 10 uA to 2 mA | met |
 | demod_fall | <= 0.5 us | 0.17 to 0.41 us (worst ss_cold, -3 dBm) | demod, every corner, both powers | met |
 | demod_rise | <= 0.5 us | 0.26 to 0.30 us | demod, every corner, both powers | met |
-| demod_mismatch | 0 bits | 0 bit errors in 2 samples at each power; 0 in 10 samples at each power before the reference leak was raised | demod, tt | met in the runs made |
+| demod_mismatch | 0 bits | 0 bit errors in 10 samples at each power | demod, tt | met |
 | por_release | 0.8 to 1.15 V | 0.82 to 1.13 V (1.13 V ss_cold, 10 us ramp) | por, every corner, 10 us and 1 ms ramps | met |
 | por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner | met |
 | iq_budget | <= 2.0 uA | 1.24 uA (ring 0.34, bias 0.09, demodulator 0.74, POR 0.07) | iq, tt, 1.2 V | met |
 | main_typ | 0 errors | 0 frame errors; DOUT within 0.29 us of each edge; rail minimum 0.885 V | system, tt | met |
 | main_all | 0 errors | 0 tt; 5 ss_cold (rail down to 0.58 V); 5 ff_hot (rail down to 0.51 V, one fall of POR_N) | system, every corner | missed at ss_cold and ff_hot |
 | bias_start_0v8 | <= 1.0 us | 0.69 us | biasstart, ss_cold, 0.8 V | met |
-| ring_swing_0v8 | >= 90% | 103% | ring, ss_cold, 0.8 V | met |
+| ring_swing_0v8 | >= 90% | 102.7% | ring, ss_cold, 0.8 V | met |
 | ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner | met |
 | bat_settle | <= 5 us | 8.4 us | batstart, tt | missed |
 
