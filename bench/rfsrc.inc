@@ -6,6 +6,10 @@
 
 .param arf = {sqrt(0.4*pwr(10, prf_dbm/10))}
 
+* RF time step, one for every RF deck
+.param   rf_step = {1/(20*fin)}
+.csparam rf_step = {rf_step}
+
 Bsrc  src  0    V = {arf}*v(env)*sin(6.283185307*{fin}*time)
 Rsrc  src  ant  50
 
