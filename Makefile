@@ -46,8 +46,10 @@ test-measure: deps
 signoff: netlist
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG) -j $(JOBS)
+	@start=$$(date +%s); signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	    echo "signoff run: $$(( $$(date +%s) - start )) s wall on $(JOBS) cores"; exit $$status
 
+# ngspice user time of each run, from the record that each deck writes
 cputime:
 	tclsh tools/cputime.tcl build/signoff/elard
 

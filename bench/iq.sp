@@ -35,7 +35,7 @@ Xdemod  rf s_demod 0 ib_env ib_cmp por_n dout       demod
 
 .control
 set num_threads=1
-tran 5n 9u 0 36p uic
+tran 5n 9u 0 $&rf_step uic
 let half = 0.5*vrail
 meas tran t_start when v(ph1)=$&half rise=3
 meas tran t_stop  when v(ph1)=$&half rise=5
@@ -59,5 +59,8 @@ echo "i_por_ua = $&por"
 echo "i_demod_ua = $&demod"
 echo "i_lim_ua = $&lim"
 echo "i_rect_ua = $&rect"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -23,9 +23,12 @@ Cl    vdd  0  20p
 .control
 set num_threads=1
 echo "pin_dbm = $&pin_dbm"
-tran 5n 4u 0 36p uic
+tran 5n 4u 0 $&rf_step uic
 meas tran vrail_max_v max v(vdd)
 meas tran vrail_end_v avg v(vdd) from=3u to=4u
 meas tran rf_peak_v   max v(rf)  from=3u to=4u
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

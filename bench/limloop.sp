@@ -49,5 +49,8 @@ end
 let t_dc = tm[0]
 echo "t_dc = $&t_dc"
 echo "pm_deg = $&pm_deg"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -214,5 +214,8 @@ print fclk_mhz
 print ring_swing_pct
 print phase_overlap_ns
 print i_ring_ua
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

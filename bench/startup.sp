@@ -26,12 +26,15 @@ Cl    vdd  0  2p
 .control
 set num_threads=1
 echo "pin_dbm = $&pin_dbm"
-tran 2n 2.5u 0 36p uic
+tran 2n 2.5u 0 $&rf_step uic
 linearize v(vdd) v(clk)
 let vdd = v(vdd)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vdd clk
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
