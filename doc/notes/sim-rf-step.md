@@ -1,0 +1,42 @@
+# Simulation: RF step and the cost of a microsecond of carrier
+
+## Failure
+The whole CI took 724 CPU-min and 115 of its 120 minutes on 8 cores. Every RF
+bench ran at a 1/30 or 1/40 period step, and the 41.5 us system run alone took
+about 50 CPU-min a corner.
+
+## Cause
+Each RF step evaluates every MOSFET of the whole IP, about three Newton
+iterations a step. A profile of the system deck at tt (0.3 us, 1/20 step,
+`rusage all`) gave 5503 time points and 16899 iterations, with 74% of the time
+in the device load and 11% in the matrix factorisation. The cost is set by the
+number of steps and the number of MOSFETs (268 in the first circuit), so the
+cost of a microsecond is close to proportional to 1/step.
+
+## Fix
+The pce deck at tt, -5 dBm, 860 MHz, 20 kOhm, 6 us of carrier, from the preset
+start of the first circuit, was run once at each maximum step (ngspice user
+time on this machine, other runs sharing it):
+
+| step        | pce_pct  | against 1/40 | user time |
+|-------------|----------|--------------|-----------|
+| 1/40 period | 21.587%  | reference    | 1309 s    |
+| 1/20 period | 21.523%  | -0.06 points | 690 s     |
+| 1/15 period | 21.326%  | -0.26 points | 591 s     |
+| 1/10 period | 20.872%  | -0.72 points | 433 s     |
+
+The 1/20 run, made through `signoff sim` at tt, is the machine's yardstick:
+690 s of user time (712 s on the machine of the first circuit's CI). Every RF
+deck now takes its maximum step from `rf_step` in `bench/rfsrc.inc`, 1/20 of
+the carrier period. The first 1.5 us of the system deck from its start cost
+315, 216, 137, 100 and 72 s at 1/40, 1/30, 1/20, 1/15 and 1/10, with the rail
+at 1.5 us within 0.2 mV across all five.
+
+Two other levers were tried and dropped. Device bypass (`bypass=1`) cut the
+load time by about 15%, but the same pce run then lost the bias clock (no whole
+PH1 period after 1 us), so it is not used. A looser `reltol` of 2e-3 left the
+number of iterations unchanged (16777 against 16899).
+
+The remaining levers are fewer MOSFETs on the whole IP and shorter runs. Each
+deck writes its own ngspice user time (`tools/ngspice_cpu.sh`), and
+`make cputime`, which CI runs, prints the sum for each bench.
