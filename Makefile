@@ -11,7 +11,7 @@ JOBS      ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps netlist system test test-measure signoff cputime clean
+.PHONY: all deps netlist system test test-measure signoff cputime crossed clean
 
 all: system
 
@@ -52,6 +52,12 @@ signoff: netlist
 # ngspice user time of each run, from the record that each deck writes
 cputime:
 	tclsh tools/cputime.tcl build/signoff/elard
+
+# ---- crossed corners, outside CI ------------------------------------------------
+# Each block's shortest bench at the corners that the locked ones leave out;
+# the results, failures too, are recorded in doc/crossed_corners.rst.
+crossed: netlist
+	signoff run crossed/elard_crossed.toml -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -55,7 +55,7 @@ Cload  vdd   0    20p
 
 * KLU: the sparse solver stalls on the deep n-well diodes' internal nodes.
 .options klu
-.tran 25p 6u 0 {1/(40*fin)}
+.tran 25p 6u 0 {rf_step}
 
 .control
 set num_threads=1
@@ -99,5 +99,8 @@ meas tran vb_p5_v  avg bp5  from=5.6u to=6u
 meas tran vb_p6_v  avg bp6  from=5.6u to=6u
 meas tran vrep_n_v avg repn from=5.6u to=6u
 meas tran vrep_p_v avg repp from=5.6u to=6u
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
