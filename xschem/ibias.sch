@@ -6,13 +6,14 @@ S {}
 E {}
 T {------------------------------------------------------------
 ibias.sch  self-biased nA reference, four sinks
-------------------------------------------------------------} 0 -330 0 0 0.4 0.4 {}
+------------------------------------------------------------} 0 -350 0 0 0.4 0.4 {}
 T {Weak-inversion beta multiplier: I = n VT ln(8) / R, about 50 nA a branch.} 0 -200 0 0 0.25 0.25 {}
 T {Self-cascode pairs on MN1, MP2 and the sinks: the kit nMOS has about 13%/V output conductance at nA, whatever its L.} 0 -180 0 0 0.25 0.25 {}
 T {MN1 is built like the sinks, so the sink ratio holds over corners.} 0 -160 0 0 0.25 0.25 {}
 T {The devices on vn and vp are kept small: their gate load sets how fast the loop settles after the kick.} 0 -140 0 0 0.25 0.25 {}
 T {Start-up: su starts low, sk high, MK pulls vp down; MS2 then charges su and the inverter turns MK off.} 0 -120 0 0 0.25 0.25 {}
 T {Once running, su sits at VDD through MS2 in triode, so the start-up draws leakage only.} 0 -100 0 0 0.25 0.25 {}
+T {A falling rail drags su down through MS2 and CS holds it there, so the kick returns with the rail after a dip.} 0 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=IB_RING}
@@ -84,13 +85,13 @@ T {weak copy: slower than vn} 1170 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 240 0 0 {name=CS model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 210 0 1 {name=l41 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1400 270 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {holds su low on ramp} 1430 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 440 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds su low on ramp and after a dip} 1430 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 440 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l43 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 80 440 0 0 {name=l44 sig_type=std_logic lab=su}
 C {lab_pin.sym} 120 410 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 440 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {standard Vt: no leak into MIN} 130 480 0 0 0.2 0.2 {}
+T {lvt, long: trips a threshold below VDD, little leakage} 130 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 410 0 1 {name=l47 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 340 440 0 0 {name=l48 sig_type=std_logic lab=su}
@@ -167,3 +168,9 @@ C {capa.sym} 620 840 0 0 {name=CW_IB_REC m=1 value=20f footprint=1206 device="wi
 C {lab_pin.sym} 620 810 0 1 {name=l93 sig_type=std_logic lab=IB_REC}
 C {lab_pin.sym} 620 870 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {wire-load estimate} 650 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1040 0 0 {name=MR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1010 0 1 {name=l95 sig_type=std_logic lab=su}
+C {lab_pin.sym} 80 1040 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1070 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1040 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {off: leakage re-arm} 130 1080 0 0 0.2 0.2 {}
