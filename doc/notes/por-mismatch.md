@@ -20,10 +20,13 @@ of threshold sigma for the pMOS, 4.2 mV for the low-Vt nMOS), which gives about 
 
 ## Fix
 Attempt 3 is the schematic. Because every finger keeps its size, the thresholds, the size ratio and the
-ratio of current to capacitance stay as they were, and only the area of each array doubles. The
-release detector draws twice its former current while the reset is held (about 1.1 uA at 1.2 V, tt);
-POR_N still switches it off at release, so the current once released is unchanged. The 30-sample run
-at tt now gives 4.7 mV (10 us) and 9.9 mV (1 ms) of sigma, all samples from 0.801 to 1.094 V. The
-static threshold stays about 20 mV above 0.8 V at tt, so three sigma of the 1 ms ramp does not fit
-below the nominal release; only a larger array or a higher static threshold would give that margin,
-and the second costs the 10 us ramp at ss, 0 C, which is 19 mV under 1.15 V.
+ratio of current to capacitance stay as they were, and only the area of each array doubles. The block
+draws more while the reset is held: 1.10 against 1.02 uA at 1.0 V, 2.09 against 1.61 uA at 1.2 V and 36
+against 26 uA at 1.8 V (tt, averaged 0.2 to 0.5 us after a rail step). POR_N still switches the detector
+off at release, so the current once released is unchanged. On the startup bench at ss, 0 C (whole front
+end, -10.7 dBm, 2 pF) the rail now reaches 1.0 V at 1.971 us against 1.957 us with the former cells,
+inside the 2.0 us row. The 30-sample run at tt now gives 4.7 mV (10 us) and 9.9 mV (1 ms) of sigma, all
+samples from 0.801 to 1.094 V. Three sigma of the 1 ms ramp (30 mV) is still more than the 22 mV between
+the nominal release at tt and 0.8 V, so the plan's three-sigma margin is not met at that point. A larger
+array would cost more held current, and a higher static threshold would cost the 10 us ramp at ss, 0 C,
+which releases 19 mV under 1.15 V.
