@@ -31,8 +31,8 @@ XL4  d4 d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 
 .csparam tfall = {tdown}
 .csparam tret  = {tup}
-.csparam tend = {tstop}
-.csparam vret = {vback}
+.csparam tend  = {tstop}
+.csparam vret  = {vback}
 .tran 1n {tstop} 0 10n uic
 .save v(VDD) i(Vs1) i(Vs2) i(Vs3) i(Vs4) i(Vramp)
 

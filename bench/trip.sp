@@ -12,7 +12,7 @@
 .csparam vrail = {vdd}
 Vsup  vdd  0  {vdd}
 
-* IB_CMP as ibias delivers it: 20 nA sink, self-cascode output resistance, wire load
+* IB_CMP as ibias gives it at tt: 20 nA, the 13%/V of a plain nA sink, wire load
 Ibias  ib   0    20n
 Rbias  ib   0    400meg
 Cbias  ib   0    20f
