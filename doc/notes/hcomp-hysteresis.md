@@ -53,6 +53,9 @@ In 30 samples on a 1.2 V rail the hysteresis now runs from 7.1 to 14.8 mV at tt,
 ss, 0 C and 8.4 to 13.8 mV at ff, 70 C. The rising trip point has a sigma of 7.0 mV at tt, against
 6.2 mV in the first cut.
 
+The demod bench at ss, 0 C, -3 dBm (the worst fall delay of the first cut, 0.41 us) gives 0.408 us
+fall, 0.262 us rise and no bit error with these cells. The mismatch samples of demod were not run.
+
 ## Open
 Below about 0.45 V of common mode the tail leaves saturation at ss, 0 C, 1.2 V (15 mV of hysteresis and
 0.47 us of delay at 0.4 V, 48 mV and 1.1 us at 0.35 V), because the steered current stays while the tail
