@@ -1,98 +1,136 @@
 * ----------------------------------------------------------------------------
 * demod.sp  ASK demodulator delay and bit errors, whole IP
 * ----------------------------------------------------------------------------
-.param fin = 915e6
-.param vdd = 1.5
+.param fin     = 915e6
+.param vdd     = 1.5
 .param prf_dbm = -10.7
-.param pav_uw  = {1e3*pwr(10,prf_dbm/10)}
 
-* pulse: envelope 50% points of the falling and rising edges
-.param tf50  = 3.6u
-.param tr50  = 5.6u
-.param tedge = 0.25u
+* ---- timing ------------------------------------------------------------------
+* tlow must come after REF's release at every corner: the deck counts an
+* error where it does not.
+.param tramp   = 0.5u
+.param tlow    = 3.0u
+.param twidth  = 2.0u
+.param tedge   = 0.25u
+.param tafter  = 2.0u
+.param tlate   = 0.5u
+
+* Each edge's ramp starts one tenth of tedge before its 10% point.
+.param tstart  = {tlow - tedge/10}
+.param tstop   = {tlow + twidth + tafter}
+
+.csparam tlow   = {tlow}
+.csparam twidth = {twidth}
+.csparam tlate  = {tlate}
+.csparam tstop  = {tstop}
+.csparam vrail  = {vdd}
 
 .include spice/elard_fe.spice
 .include spice/demod.spice
 .include bench/rfsrc.inc
 
+* ---- stimulus ----------------------------------------------------------------
 * rail from a bench source, so the real POR releases on a ramp
-Vsup  vdd  0  pwl(0 0 0.5u {vdd})
+Vsup  vdd  0  pwl(0 0 {tramp} {vdd})
 
-* envelope: CW, one 2 us low pulse at 80% depth, 0.2 us 10-90% edges
-Venv  env  0  pwl(0 1 {tf50-tedge/2} 1 {tf50+tedge/2} 0.2 {tr50-tedge/2} 0.2 {tr50+tedge/2} 1)
+* CW, one 2 us low at 80% depth, 0.2 us 10-90% edges
+Venv  env  0  pwl(0 1 {tstart} 1 {tstart+tedge} 0.2
++                 {tstart+twidth} 0.2 {tstart+twidth+tedge} 1)
 
 Xdut  rf  vdd  0  por_n  clk  dout  elard_fe
 
-.save v(dout) v(env) v(vdd) v(por_n)
+.save v(dout) v(env) v(vdd) v(xdut.xdemod.xenv.byp)
 
 .control
 set num_threads=1
-tran 1n 6u 0 27p
-linearize v(dout) v(env)
+tran 1n $&tstop 0 $&rf_step
+linearize v(dout) v(xdut.xdemod.xenv.byp)
 
-* Delays run from the 10% point of each envelope edge, 0.1 us before its
-* midpoint: a strong carrier trips the detector before the midpoint.
-* Edges of DOUT through vdd/2 are counted point by point on a 1 ns grid.
-let vh    = @vsup[pwl][3]/2
-let tf    = 3.5e-6
-let tr    = 5.5e-6
-let tt    = time
-let vd    = v(dout)
-let n     = length(tt)
-let nfall = 0
-let nrise = 0
-let dfall = 10
-let drise = 10
+* ---- reference release -------------------------------------------------------
+let vh = vrail/2
+meas tran t_release when v(xdut.xdemod.xenv.byp)=$&vh fall=last
+
+* ---- DOUT edges from the release ---------------------------------------------
+* Delays run from the 10% point of each envelope edge: a strong carrier
+* trips the detector before the midpoint.
+let t_fall   = tlow
+let t_rise   = tlow + twidth
+let times    = time
+let dout     = v(dout)
+let bypass   = v(xdut.xdemod.xenv.byp)
+let count    = length(times)
+let falls    = 0
+let rises    = 0
+let answers  = 0
+let reengage = 0
+let dfall    = 0
+let drise    = 0
 let k = 1
-while k < n
-  if tt[k] > tf - 0.5e-6
-    if vd[k] < vh
-      if vd[k-1] >= vh
-        let nfall = nfall + 1
-        if nfall = 1
-          let dfall = (tt[k] - tf)*1e6
+while k < count
+  if times[k] > t_release
+    if dout[k] < vh
+      if dout[k-1] >= vh
+        let falls = falls + 1
+        if falls = 1
+          let dfall = times[k] - t_fall
         end
       end
     end
-    if vd[k] >= vh
-      if vd[k-1] < vh
-        let nrise = nrise + 1
-        if nrise = 1
-          let drise = (tt[k] - tr)*1e6
+    if dout[k] >= vh
+      if dout[k-1] < vh
+        let rises = rises + 1
+        if falls > 0
+          let answers = answers + 1
+          if answers = 1
+            let drise = times[k] - t_rise
+          end
         end
+      end
+    end
+    if bypass[k] >= vh
+      if bypass[k-1] < vh
+        let reengage = reengage + 1
       end
     end
   end
   let k = k + 1
 end
 
-* errors: DOUT low before the pulse, missing or extra edges, late edges,
-* DOUT low at the end
-let bit_errors = 0
-meas tran d_before find v(dout) at=3.1e-6
-if d_before < vh
+* ---- bit errors --------------------------------------------------------------
+* A delay outside 0 to tlate is an error, and so is each missing or extra edge.
+let bit_errors = abs(falls - 1) + abs(rises - 1) + reengage
+if t_release > t_fall
   let bit_errors = bit_errors + 1
 end
-let bit_errors = bit_errors + abs(nfall - 1) + abs(nrise - 1)
-if dfall > 1
-  let bit_errors = bit_errors + 1
+if falls > 0
+  if dfall < 0
+    let bit_errors = bit_errors + 1
+  end
+  if dfall > tlate
+    let bit_errors = bit_errors + 1
+  end
 end
-if dfall < 0
-  let bit_errors = bit_errors + 1
+if answers > 0
+  if drise < 0
+    let bit_errors = bit_errors + 1
+  end
+  if drise > tlate
+    let bit_errors = bit_errors + 1
+  end
 end
-if drise > 1
-  let bit_errors = bit_errors + 1
+
+* Only a delay that was seen is printed, so a missing edge leaves its row
+* without a figure.
+let t_release_us = t_release*1e6
+echo "t_release_us = $&t_release_us"
+if falls > 0
+  let t_fall_us = dfall*1e6
+  echo "t_fall_us = $&t_fall_us"
 end
-if drise < 0
-  let bit_errors = bit_errors + 1
+if answers > 0
+  let t_rise_us = drise*1e6
+  echo "t_rise_us = $&t_rise_us"
 end
-if vd[n-1] < vh
-  let bit_errors = bit_errors + 1
-end
-let t_fall_us = dfall
-let t_rise_us = drise
-echo "t_fall_us = $&t_fall_us"
-echo "t_rise_us = $&t_rise_us"
 echo "bit_errors = $&bit_errors"
 .endc
 .end

@@ -1,44 +1,73 @@
 * ELARD whole circuit, -10.7 dBm, 200 kOhm || 330 pF, Gen2 preamble
 * ----------------------------------------------------------------------------
-* system.sp  rail from 1.2 V, reset, clock and a received preamble
+* system.sp  physical 1.2 V start, CW, then the whole Gen2 preamble
 * ----------------------------------------------------------------------------
-* The rail starts at 1.2 V, the least that the output row allows; every other
-* node starts at zero. The preamble starts at 4 us: delimiter 12.5 us, data-0
-* (Tari 6.25 us), RTcal 17.2 us, each ending in a 2 us low pulse, 80% ASK with
-* 0.25 us ramps (0.2 us from 10% to 90%). The post script counts frame errors.
-
 .param fin     = 915e6
 .param prf_dbm = -10.7
+.param vstart  = 1.2
+
+* ---- preamble ------------------------------------------------------------------
+* tcw is the CW lead-in: it must cover the bias becoming ready and REF's
+* release at every corner. Symbol lengths run between 50% points of falling
+* edges, and every symbol ends in its tlow pulse.
+.param tcw     = 4.0u
+.param tdelim  = 12.5u
+.param tari    = 6.25u
+.param rtcal   = 15.6u
+.param trcal   = 17.2u
+.param tlow    = 2.0u
+.param tedge   = 0.25u
+.param tafter  = 2.0u
+
+* 50% points of the edges
+.param fall0   = {tcw + tedge/2}
+.param rise0   = {fall0 + tdelim}
+.param fall1   = {rise0 + tari - tlow}
+.param rise1   = {fall1 + tlow}
+.param fall2   = {rise1 + rtcal - tlow}
+.param rise2   = {fall2 + tlow}
+.param fall3   = {rise2 + trcal - tlow}
+.param rise3   = {fall3 + tlow}
+.param tstop   = {rise3 + tedge/2 + tafter}
+.param half    = {tedge/2}
+
+.csparam tstop = {tstop}
 
 .include spice/demod.spice
 .include spice/elard_fe.spice
 .include bench/rfsrc.inc
 
-* preamble envelope
+* ---- stimulus and load -----------------------------------------------------------
+* 80% ASK, 0.2 us from 10% to 90%
 Venv  env  0  pwl(0 1
-+  4.00u 1   4.25u 0.2  16.50u 0.2  16.75u 1
-+ 20.75u 1  21.00u 0.2  22.75u 0.2  23.00u 1
-+ 37.95u 1  38.20u 0.2  39.95u 0.2  40.20u 1)
++  {fall0-half} 1  {fall0+half} 0.2  {rise0-half} 0.2  {rise0+half} 1
++  {fall1-half} 1  {fall1+half} 0.2  {rise1-half} 0.2  {rise1+half} 1
++  {fall2-half} 1  {fall2+half} 0.2  {rise2-half} 0.2  {rise2+half} 1
++  {fall3-half} 1  {fall3+half} 0.2  {rise3-half} 0.2  {rise3+half} 1)
 
-* front end and tag storage
 Xdut  rf vdd 0 por_n clk dout  elard_fe
 Rl    vdd  0  200k
 Cl    vdd  0  330p
 
-.ic v(vdd)=1.2
-.save v(vdd) v(env) v(por_n) v(clk) v(dout)
+.include bench/railstart.inc
+
+.save v(vdd) v(env) v(por_n) v(clk) v(dout) v(xdut.xdemod.xenv.byp)
++     v(xdut.xdemod.env) v(xdut.xdemod.ref)
 
 .control
 set num_threads=1
-tran 5n 41.5u 0 36p uic
-linearize v(vdd) v(env) v(por_n) v(clk) v(dout)
-let vdd   = v(vdd)
-let env   = v(env)
-let por_n = v(por_n)
-let clk   = v(clk)
-let dout  = v(dout)
+tran 5n $&tstop 0 $&rf_step uic
+linearize v(vdd) v(env) v(por_n) v(clk) v(dout) v(xdut.xdemod.xenv.byp) v(xdut.xdemod.env) v(xdut.xdemod.ref)
+let vdd    = v(vdd)
+let env    = v(env)
+let por_n  = v(por_n)
+let clk    = v(clk)
+let dout   = v(dout)
+let bypass = v(xdut.xdemod.xenv.byp)
+let envdet = v(xdut.xdemod.env)
+let ref    = v(xdut.xdemod.ref)
 set wr_singlescale
 set wr_vecnames
-wrdata frame.dat vdd env por_n clk dout
+wrdata frame.dat vdd env por_n clk dout bypass envdet ref
 .endc
 .end

@@ -13,6 +13,7 @@ Xring   VDD VSS IB_RING PH1 PH2 PH1B PH2B CLK     ring_osc
 
 * reset and receiver
 Xpor    VDD VSS POR_N                             por
-Xdemod  RF VDD VSS IB_ENV IB_CMP POR_N DOUT       demod
+* RDY on POR_N until rect_array makes its own bias-ready output
+Xdemod  RF VDD VSS IB_ENV IB_CMP POR_N POR_N DOUT demod
 
 .ends elard_fe

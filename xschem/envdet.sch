@@ -12,6 +12,7 @@ C {iopin.sym} 150 100 0 0 {name=p2 lab=VDD}
 C {iopin.sym} 300 100 0 0 {name=p3 lab=VSS}
 C {iopin.sym} 450 100 0 0 {name=p4 lab=IB}
 C {ipin.sym} 600 100 0 0 {name=p5 lab=POR_N}
+C {ipin.sym} 1050 100 0 0 {name=p8 lab=RDY}
 C {opin.sym} 750 100 0 0 {name=p6 lab=ENV}
 C {opin.sym} 900 100 0 0 {name=p7 lab=REF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=MPB L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -239,3 +240,21 @@ C {capa.sym} 100 2700 0 0 {name=CW_RF m=1 value=5f footprint=1206 device="cerami
 C {lab_pin.sym} 100 2670 0 0 {name=l142 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 100 2730 0 0 {name=l143 sig_type=std_logic lab=VSS}
 T {wire-load estimate} 170 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2700 0 0 {name=MRN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2670 0 0 {name=l144 sig_type=std_logic lab=RDYB}
+C {lab_pin.sym} 600 2700 2 0 {name=l145 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 640 2730 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 2700 0 0 {name=l147 sig_type=std_logic lab=VSS}
+T {ready inverter} 690 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2700 0 0 {name=MRP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 2670 0 0 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 2700 2 0 {name=l149 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 1160 2730 0 0 {name=l150 sig_type=std_logic lab=RDYB}
+C {lab_pin.sym} 1160 2700 0 0 {name=l151 sig_type=std_logic lab=VDD}
+T {ready inverter} 1210 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 2700 0 0 {name=MDY L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 2670 0 0 {name=l152 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1640 2700 2 0 {name=l153 sig_type=std_logic lab=RDYB}
+C {lab_pin.sym} 1680 2730 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 2700 0 0 {name=l155 sig_type=std_logic lab=VSS}
+T {delay reset until bias ready, beside MDR: bypass holds while POR_N or RDY is low} 1730 2680 0 0 0.2 0.2 {}
