@@ -168,12 +168,12 @@ C {lab_pin.sym} 1120 1800 2 0 {name=l95 sig_type=std_logic lab=GR}
 C {lab_pin.sym} 1160 1830 0 0 {name=l96 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 1160 1800 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {reference leak bias diode} 1210 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 1800 0 0 {name=MR L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 1800 0 0 {name=MR L=2 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l98 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 1640 1800 2 0 {name=l99 sig_type=std_logic lab=GR}
 C {lab_pin.sym} 1680 1830 0 0 {name=l100 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1680 1800 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {1/4 of MBD: REF follows a rise of E2 quickly and leaks down at about 7 mV/us, 6.6 mV/us at tt} 1730 1780 0 0 0.2 0.2 {}
+T {1/11 of MBD: leaks 4.8 mV/us at ff 70 C, 60 mV over a 12.5 us delimiter against a 148 mV step less offset; 2.3 mV/us at tt} 1730 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1800 0 0 {name=CREF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2180 1770 0 0 {name=l102 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2180 1830 0 0 {name=l103 sig_type=std_logic lab=VSS}
