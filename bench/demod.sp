@@ -19,6 +19,7 @@
 .param tstart  = {tlow - tedge/10}
 .param tstop   = {tlow + twidth + tafter}
 
+.csparam tstart = {tstart}
 .csparam tlow   = {tlow}
 .csparam twidth = {twidth}
 .csparam tlate  = {tlate}
@@ -39,16 +40,26 @@ Venv  env  0  pwl(0 1 {tstart} 1 {tstart+tedge} 0.2
 
 Xdut  rf  vdd  0  por_n  clk  dout  elard_fe
 
-.save v(dout) v(env) v(vdd) v(xdut.xdemod.xenv.byp)
+.save v(dout) v(env) v(vdd) v(xdut.xdemod.xenv.byp) v(xdut.xdemod.env) v(xdut.xdemod.ref)
 
 .control
 set num_threads=1
 tran 1n $&tstop 0 $&rf_step
-linearize v(dout) v(xdut.xdemod.xenv.byp)
+linearize v(dout) v(xdut.xdemod.xenv.byp) v(xdut.xdemod.env) v(xdut.xdemod.ref)
 
 * ---- reference release -------------------------------------------------------
 let vh = vrail/2
 meas tran t_release when v(xdut.xdemod.xenv.byp)=$&vh fall=last
+
+* ---- detector levels ---------------------------------------------------------
+* offset at CW just before the fall, step to the end of the low
+let t_high = tstart
+let t_low  = tstart + twidth
+meas tran env_high find v(xdut.xdemod.env) at=$&t_high
+meas tran ref_high find v(xdut.xdemod.ref) at=$&t_high
+meas tran env_low  find v(xdut.xdemod.env) at=$&t_low
+let offset_mv = 1e3*(env_high - ref_high)
+let step_mv   = 1e3*(env_high - env_low)
 
 * ---- DOUT edges from the release ---------------------------------------------
 * Delays run from the 10% point of each envelope edge: a strong carrier
@@ -131,6 +142,8 @@ if answers > 0
   let t_rise_us = drise*1e6
   echo "t_rise_us = $&t_rise_us"
 end
+echo "offset_mv = $&offset_mv"
+echo "step_mv = $&step_mv"
 echo "bit_errors = $&bit_errors"
 .endc
 .end

@@ -5,7 +5,7 @@
 * Stage k's output starts at k/6 of the rail, every battery and flying
 * capacitor empty, each switch gate at its own source. All else starts at 0.
 
-* ---- rail and stage nodes ------------------------------------------------------
+* ---- rail and stage nodes ----------------------------------------------------
 .ic v(vdd) = {vstart}
 .ic v(xdut.xrect.n1) = {1*vstart/6}
 .ic v(xdut.xrect.n2) = {2*vstart/6}
@@ -13,7 +13,7 @@
 .ic v(xdut.xrect.n4) = {4*vstart/6}
 .ic v(xdut.xrect.n5) = {5*vstart/6}
 
-* ---- switch gates on their sources, batteries and flying capacitors empty -------
+* ---- switch gates on their sources, batteries and flying capacitors empty ----
 .ic v(xdut.xrect.x1.ng) = 0              v(xdut.xrect.x1.tn) = 0              v(xdut.xrect.x1.bn) = 0              v(xdut.xrect.x1.x) = 0
 .ic v(xdut.xrect.x1.pg) = {1*vstart/6}   v(xdut.xrect.x1.tp) = {1*vstart/6}   v(xdut.xrect.x1.bp) = {1*vstart/6}
 .ic v(xdut.xrect.x2.ng) = {1*vstart/6}   v(xdut.xrect.x2.tn) = {1*vstart/6}   v(xdut.xrect.x2.bn) = {1*vstart/6}   v(xdut.xrect.x2.x) = {1*vstart/6}

@@ -6,7 +6,7 @@
 .param prf_dbm = -10.7
 .param vstart  = 1.2
 
-* ---- preamble ------------------------------------------------------------------
+* ---- preamble ----------------------------------------------------------------
 * tcw is the CW lead-in: it must cover the bias becoming ready and REF's
 * release at every corner. Symbol lengths run between 50% points of falling
 * edges, and every symbol ends in its tlow pulse.
@@ -37,7 +37,7 @@
 .include spice/elard_fe.spice
 .include bench/rfsrc.inc
 
-* ---- stimulus and load -----------------------------------------------------------
+* ---- stimulus and load -------------------------------------------------------
 * 80% ASK, 0.2 us from 10% to 90%
 Venv  env  0  pwl(0 1
 +  {fall0-half} 1  {fall0+half} 0.2  {rise0-half} 0.2  {rise0+half} 1

@@ -70,7 +70,7 @@ proc frame::measure {table late gap} {
         error "frame: the envelope rises before it falls"
     }
 
-    # ---- reset and REF release -------------------------------------------------
+    # ---- reset and REF release -----------------------------------------------
     set por [frame::ratio $rail [dict get $table por_n]]
     set release [frame::first_after [wave::rising $times $por 0.5] $times $rail -Inf]
     if {$release eq ""} {
@@ -95,7 +95,7 @@ proc frame::measure {table late gap} {
         dict incr errors reset
     }
 
-    # ---- clock -----------------------------------------------------------------
+    # ---- clock ---------------------------------------------------------------
     set previous $release
     foreach t [concat [wave::rising $times [frame::ratio $rail [dict get $table clk]] 0.5] [list $stop]] {
         if {$t <= $release} {
@@ -107,7 +107,7 @@ proc frame::measure {table late gap} {
         set previous $t
     }
 
-    # ---- data ------------------------------------------------------------------
+    # ---- data ----------------------------------------------------------------
     # Each envelope edge takes the first DOUT edge of its sense before the
     # next envelope edge; a late answer is matched, so it is not also missing.
     set dout [frame::ratio $rail [dict get $table dout]]
@@ -144,7 +144,7 @@ proc frame::measure {table late gap} {
     }
     dict set errors extra [llength $seen]
 
-    # ---- rail --------------------------------------------------------------------
+    # ---- rail ----------------------------------------------------------------
     set lowest Inf
     foreach t $times v $rail {
         if {$t >= $release} {

@@ -116,7 +116,7 @@ proc near {result name value tolerance} {
     return [expr {[dict exists $result $name] && abs([dict get $result $name] - $value) < $tolerance}]
 }
 
-# ---- clean frame ---------------------------------------------------------------
+# ---- clean frame -------------------------------------------------------------
 set result [errors $lows]
 check clean_frame [expr {[dict get $result frame_errors] == 0}] $result
 check clean_edges [expr {[dict get $result expected_edges] == 8}] $result
@@ -126,7 +126,7 @@ check clean_rail [near $result vrail_min_v 1.1 1e-6] $result
 check clean_ref_release [near $result t_ref_release_us 2.0 0.02] $result
 check clean_return [near $result vrail_return_mv 0 1e-6] $result
 
-# ---- DOUT errors ---------------------------------------------------------------
+# ---- DOUT errors -------------------------------------------------------------
 set result [errors $lows delay 0.7]
 check late_edges [expr {[dict get $result late_edges] == 8 && [dict get $result missing_edges] == 0}] $result
 check late_edges_delay [near $result delay_max_us 0.7 0.02] $result
@@ -157,7 +157,7 @@ check glitch_in_bypass [expr {[dict get $result frame_errors] == 0}] $result
 set result [errors $lows add {{3.0 4.5}}]
 check early_fall [expr {[dict get $result extra_edges] == 1 && [dict get $result missing_edges] == 1 && [dict get $result idle_errors] == 1}] $result
 
-# ---- reset, bypass and clock -----------------------------------------------------
+# ---- reset, bypass and clock -------------------------------------------------
 set result [errors $lows por_dip 25.0]
 check por_fall [expr {[dict get $result por_falls] == 1}] $result
 set result [errors $lows release 5.0]
@@ -173,7 +173,7 @@ foreach {gap_length count} {1.4 0 1.5 0 1.6 1} {
     check clock_gap_$gap_length [expr {[dict get $result clock_stops] == $count}] $result
 }
 
-# ---- rail recovery -----------------------------------------------------------------
+# ---- rail recovery -----------------------------------------------------------
 set result [errors $lows rail recover]
 check recover_return [near $result vrail_return_mv 100 0.5] $result
 check recover_time [near $result t_return_us 15.0 0.02] $result
@@ -181,7 +181,7 @@ check recover_lowest [near $result vrail_min_v 0.9 1e-3] $result
 set result [errors $lows rail stuck]
 check stuck_return [expr {[near $result vrail_return_mv -300 0.5] && ![dict exists $result t_return_us]}] $result
 
-# ---- bad input ---------------------------------------------------------------------
+# ---- bad input ---------------------------------------------------------------
 expect_error missing_column {frame::measure [dict create time {0 1} vdd {1 1}] 0.5e-6 1.5e-6} "*"
 set flat [table $lows]
 dict set flat env [lrepeat [llength [dict get $flat time]] 1.0]
