@@ -25,6 +25,7 @@
 .csparam tlate  = {tlate}
 .csparam tstop  = {tstop}
 .csparam vrail  = {vdd}
+.csparam pin    = {prf_dbm}
 
 .include spice/elard_fe.spice
 .include spice/demod.spice
@@ -132,6 +133,7 @@ end
 
 * Only a delay that was seen is printed, so a missing edge leaves its row
 * without a figure.
+echo "pin_dbm = $&pin"
 let t_release_us = t_release*1e6
 echo "t_release_us = $&t_release_us"
 if falls > 0
