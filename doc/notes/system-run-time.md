@@ -7,7 +7,7 @@ finished when the bench's 90-minute limit stopped it, after 5372 s of user CPU, 
 
 ## Cause
 A copy of the deck cut to 9.15 us (same start and step, shorter symbols) took 984 s of user CPU at tt
-and gave no frame error, about 108 s per microsecond of RF. At that rate the whole deck needs about
+and gave no frame error (with the earlier 2 um by 2 um MR), about 108 s per microsecond of RF. At that rate the whole deck needs about
 104 CPU-min, with the machine shared by other runs. The step is already the RF step of the RF source
 include (1/20 of a period); the cost per microsecond is set by the front end's RF-rate path.
 
