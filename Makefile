@@ -11,7 +11,7 @@ JOBS      ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps netlist system test test-measure signoff cputime crossed clean
+.PHONY: all deps netlist system preamble test test-measure signoff cputime crossed clean
 
 all: system
 
@@ -36,6 +36,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SUBCELLS:%=xschem/
 # ---- main job: the whole front end at the typical corner ----------------------
 system: netlist
 	signoff sim $(CONFIG) system --corner tt -j $(JOBS) --out build/signoff/main
+
+# ---- whole Gen2 preamble at tt, outside CI (about 100 CPU-min) ---------------------
+preamble: netlist
+	signoff sim $(CONFIG) preamble --corner tt -j 1 --out build/signoff/preamble
 
 # ---- tests -------------------------------------------------------------------
 test: test-measure signoff cputime

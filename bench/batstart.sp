@@ -69,5 +69,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
 end
 let t_bat_us = tbat*1e6
 echo "t_bat_us = $&t_bat_us"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -90,5 +90,8 @@ print i_sink_pre_na
 let i_sink_dip_na = idip * 1e9 / 4
 print i_sink_dip_na
 print i_bias_ua
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -72,5 +72,8 @@ let i_bias_ua  = itot * 1e6
 print t_start_us
 print i_sink_na
 print i_bias_ua
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

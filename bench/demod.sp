@@ -45,7 +45,7 @@ Xdut  rf  vdd  0  por_n  clk  dout  elard_fe
 
 .control
 set num_threads=1
-tran 1n $&tstop 0 $&rf_step
+tran 1n $&tstop 0 $&rf_step_timing
 linearize v(dout) v(xdut.xdemod.xenv.byp) v(xdut.xdemod.env) v(xdut.xdemod.ref)
 
 * ---- reference release -------------------------------------------------------
@@ -147,5 +147,8 @@ end
 echo "offset_mv = $&offset_mv"
 echo "step_mv = $&step_mv"
 echo "bit_errors = $&bit_errors"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -29,13 +29,13 @@ Xlim    s_lim  0                                    limiter
 Xbias   s_bias 0 ib_ring ib_env ib_cmp ib_rec       ibias
 Xring   s_ring 0 ib_ring ph1 ph2 ph1b ph2b clk      ring_osc
 Xpor    s_por  0 por_n                              por
-Xdemod  rf s_demod 0 ib_env ib_cmp por_n dout       demod
+Xdemod  rf s_demod 0 ib_env ib_cmp por_n por_n dout demod
 
 .save v(ph1) i(vs_rect) i(vs_lim) i(vs_bias) i(vs_ring) i(vs_por) i(vs_demod)
 
 .control
 set num_threads=1
-tran 5n 9u 0 $&rf_step uic
+tran 5n 9u 0 $&rf_step_timing uic
 let half = 0.5*vrail
 meas tran t_start when v(ph1)=$&half rise=3
 meas tran t_stop  when v(ph1)=$&half rise=5

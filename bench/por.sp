@@ -56,5 +56,8 @@ while k < n
 end
 echo "v_release_v = $&v_release_v"
 echo "v_reassert_v = $&v_reassert_v"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -26,7 +26,7 @@ Cl    vdd  0  2p
 .control
 set num_threads=1
 echo "pin_dbm = $&pin_dbm"
-tran 2n 2.5u 0 $&rf_step uic
+tran 2n 2.5u 0 $&rf_step_start uic
 linearize v(vdd) v(clk)
 let vdd = v(vdd)
 let clk = v(clk)

@@ -1,62 +1,16 @@
-* ELARD whole circuit, -10.7 dBm, 200 kOhm || 330 pF, Gen2 preamble
+* ELARD whole circuit, -10.7 dBm, 200 kOhm || 330 pF, Gen2 frame sync
 * ----------------------------------------------------------------------------
-* system.sp  physical 1.2 V start, CW, then the whole Gen2 preamble
+* system.sp  physical 1.2 V start, CW, delimiter, data-0 and RTcal
 * ----------------------------------------------------------------------------
-.param fin     = 915e6
-.param prf_dbm = -10.7
-.param vstart  = 1.2
+* The run ends 2 us after RTcal. The whole preamble, TRcal included, is the
+* preamble bench (make preamble), too long for CI on today's cells.
 
-* ---- preamble ----------------------------------------------------------------
-* tcw is the CW lead-in: it must cover the bias becoming ready and REF's
-* release at every corner. Symbol lengths run between 50% points of falling
-* edges, and every symbol ends in its tlow pulse.
-.param tcw     = 4.0u
-.param tdelim  = 12.5u
-.param tari    = 6.25u
-.param rtcal   = 15.6u
-.param trcal   = 17.2u
-.param tlow    = 2.0u
-.param tedge   = 0.25u
-.param tafter  = 2.0u
-
-* 50% points of the edges
-.param fall0   = {tcw + tedge/2}
-.param rise0   = {fall0 + tdelim}
-.param fall1   = {rise0 + tari - tlow}
-.param rise1   = {fall1 + tlow}
-.param fall2   = {rise1 + rtcal - tlow}
-.param rise2   = {fall2 + tlow}
-.param fall3   = {rise2 + trcal - tlow}
-.param rise3   = {fall3 + tlow}
-.param tstop   = {rise3 + tedge/2 + tafter}
-.param half    = {tedge/2}
-
-.csparam tstop = {tstop}
-
-.include spice/demod.spice
-.include spice/elard_fe.spice
-.include bench/rfsrc.inc
-
-* ---- stimulus and load -------------------------------------------------------
-* 80% ASK, 0.2 us from 10% to 90%
-Venv  env  0  pwl(0 1
-+  {fall0-half} 1  {fall0+half} 0.2  {rise0-half} 0.2  {rise0+half} 1
-+  {fall1-half} 1  {fall1+half} 0.2  {rise1-half} 0.2  {rise1+half} 1
-+  {fall2-half} 1  {fall2+half} 0.2  {rise2-half} 0.2  {rise2+half} 1
-+  {fall3-half} 1  {fall3+half} 0.2  {rise3-half} 0.2  {rise3+half} 1)
-
-Xdut  rf vdd 0 por_n clk dout  elard_fe
-Rl    vdd  0  200k
-Cl    vdd  0  330p
-
-.include bench/railstart.inc
-
-.save v(vdd) v(env) v(por_n) v(clk) v(dout) v(xdut.xdemod.xenv.byp)
-+     v(xdut.xdemod.env) v(xdut.xdemod.ref)
+.include bench/frame.inc
+.csparam tstop = {tframe}
 
 .control
 set num_threads=1
-tran 5n $&tstop 0 $&rf_step uic
+tran 5n $&tstop 0 $&rf_step_timing uic
 linearize v(vdd) v(env) v(por_n) v(clk) v(dout) v(xdut.xdemod.xenv.byp) v(xdut.xdemod.env) v(xdut.xdemod.ref)
 let vdd    = v(vdd)
 let env    = v(env)
@@ -69,5 +23,8 @@ let ref    = v(xdut.xdemod.ref)
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat vdd env por_n clk dout bypass envdet ref
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

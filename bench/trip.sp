@@ -73,5 +73,8 @@ tran 1n 30u 0 5n
 meas tran tfall when v(out)=$vhalf fall=1
 let t_fall_ns = (tfall - 10e-6)*1e9
 echo "t_fall_ns = $&t_fall_ns"
+
+* ngspice user time of this run
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
