@@ -229,3 +229,166 @@ fix among the design notes.
        runs, queued last, are estimated to end about 130 min after the start
        of CI.
      - ``make cputime``
+
+3. Review of the first circuit
+==============================
+
+After the first circuit met main_typ at tt, reviewers who had not designed it
+read the netlists, benches and notes, and read whole-circuit runs of the
+system bench at ss, 0 C and ff, 70 C with the battery, bias and clock nodes
+saved. Their findings and the state of each on the cells of this release are
+listed below. A state that says open stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - C1
+     - The bias locks low after a rail dip: the start puts every pMOS gate at
+       0 V, the one-way buses never bring a high battery down, the kick
+       capacitors pass half a rail step onto the batteries, the pMOS replica
+       grows as the rail sags at ff, 70 C, and ibias's one-shot start-up
+       never re-arms.
+     - fatal
+     - ibias now re-arms: its start-up senses the rail and kicks again when
+       it returns (0.86 us after a dip to 0.3 V at ss, 0 C). The system
+       bench starts from the physical 1.2 V start with every gate on its own
+       source. The both-way bias is built on the branch ``rectbias`` but not
+       landed (design note on the replica-diode buses); open.
+     - ``biasdip`` (bias_restart_dip); ``system`` (main_all, rail_return);
+       the branch's ``batdip``.
+   * - C2
+     - Standard-Vt refresh switches are off at ss, 0 C below a 1.2 V rail.
+     - serious
+     - Low-Vt switches on the branch ``rectbias``; open on the landed cells.
+     - ``batstart``; ``system`` at ss_cold.
+   * - C3
+     - The nMOS replica's follower runs out of headroom below about 1.07 V
+       at ss, 0 C.
+     - serious
+     - The branch's buses need only a source's saturation voltage; open on
+       the landed cells.
+     - ``pce`` prints each battery against its replica.
+   * - C4
+     - End-stage devices exceed 1.95 V at a 1.95 V clamp.
+     - serious
+     - Open. The limit bench now prints the largest voltage across any two
+       terminals of every 1.8 V MOSFET of the IP.
+     - ``limit`` (project row lim_stress).
+   * - C5
+     - The pce bench reads the corner from the rail and leaves drift
+       unbounded.
+     - serious
+     - Open on the landed deck, which still presets the batteries by the
+       rail. The branch's deck starts the same at every corner and prints
+       the drift and the periods, but its cost is not found yet.
+     - ``pce`` (pending key pce_start).
+   * - C6
+     - The demod bench could not see some bit errors, and its pulse came
+       before the bias settled.
+     - serious
+     - Any delay over 0.5 us is an error, DOUT edges count from REF's release
+       to 2 us after the pulse, every time comes from the deck's parameters,
+       and the pulse comes after the release.
+     - ``demod`` (demod_fall, demod_rise, demod_mismatch).
+   * - C7
+     - The frame count missed clock stalls and early DOUT errors.
+     - serious
+     - A clock gap counts past 1.5 us, DOUT edges count from REF's release,
+       and each edge's delay is printed.
+     - ``measure/frame.tcl`` and its tests; ``system``.
+   * - C8
+     - REF droops through a delimiter at the fast corner.
+     - serious
+     - REF's leak device cut from 2 by 2 um to 0.7 by 2 um: 4.8 mV/us at
+       ff, 70 C against 12.9 before, a 60 mV droop against a 148 mV margin.
+     - ``system`` (main_all); design note on the reference droop.
+   * - C9
+     - Comparator load mismatch swamps its hysteresis.
+     - serious
+     - Hysteresis from a small current that the output steers into the
+       winning side: 7.1 to 14.8 mV over 30 samples at tt, with the delay
+       no slower. The ENV - REF offset at CW is 17 mV at ff, 70 C and -3 dBm
+       while REF's release waits on POR_N alone; open.
+     - ``trip`` (cmp_hyst_mismatch, cmp_trip_hi, cmp_trip_lo).
+   * - C10
+     - POR release has no room for mismatch.
+     - serious
+     - Detector arrays doubled: sigma 4.8 to 14.0 mV, every one of 30 samples
+       inside 0.8 to 1.15 V on both ramps. Three sigma fits at all but two
+       points (ss_cold, 10 us, and ff_hot, 1 ms); open.
+     - ``por`` (por_release_mismatch).
+   * - C11
+     - The clamp run ended before the pump settled.
+     - serious
+     - The limit run lasts 6 us, keeps the highest rail of the whole run and
+       prints the drift of its last microsecond.
+     - ``limit`` (lim_clamp, project row lim_drift).
+   * - C12
+     - CI at the edge of its time.
+     - serious
+     - Every deck records its ngspice user time and CI prints them; RF steps
+       recorded against 1/40 of the period; the whole preamble outside CI.
+       Still over the budget; open.
+     - ``make cputime``; design note on the RF step.
+   * - C13
+     - The clock leaves 1.2 to 4 MHz at the 0.8 V floor and at crossed
+       corners.
+     - minor
+     - Open; the decoder counters are to be sized for 1 to 6 MHz.
+     - ``ring``; crossed-corner record.
+   * - C14
+     - Batteries charge in 8.4 us against 5 us.
+     - serious
+     - Open on the landed cells (bat_settle); 5.08 us at tt on the branch.
+     - ``batstart`` (bat_settle).
+
+4. Review of revision 3
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - V1
+     - The system bench received a frame sync, not the whole preamble, and
+       the budget did not fit the whole preamble.
+     - serious
+     - The preamble bench carries delimiter, data-0, RTcal and TRcal from the
+       physical start (``make preamble``). One run at tt stopped at its
+       90-minute limit after 5372 s of CPU, so CI keeps the frame sync; open.
+     - ``system`` (main_typ, main_all); ``preamble`` outside CI.
+   * - V2
+     - REF is released before the batteries settle.
+     - serious
+     - envdet has an RDY input and holds the bypass until POR_N and RDY are
+       both high. On the landed cells RDY is tied to POR_N, because the bias
+       that makes RDY is not landed; open.
+     - ``demod``, ``system``.
+   * - V3
+     - The start-up chain is tight at ss_cold.
+     - minor
+     - None; the margin is printed by the startup rows.
+     - ``startup`` (startup_time, startup_ring).
+   * - V4
+     - REF's droop makes data-0's falling edge late.
+     - serious
+     - The leak of C8; data-0's fall came 0.21 us after its edge at ff, 70 C
+       on a detector-only delimiter run.
+     - ``system`` prints each edge's delay.
+   * - V5
+     - The power budget covered only tt.
+     - serious
+     - iq is printed at every corner (project row iq_corners, 2.5 uA); the
+       bias at CLK/4 once settled is on the branch only.
+     - ``iq`` (iq_budget, iq_corners).

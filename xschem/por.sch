@@ -9,7 +9,7 @@ por.sch  power-on reset: two rail detectors, latch, hold delay
 ------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
 T {Release detector. The pMOS-nMOS diode stack grows at half the slope of the high-Vt pMOS branch, so the two thresholds cancel and the size ratio adds a PTAT term.} 0 -160 0 0 0.25 0.25 {}
 T {Re-assert detector. The same comparison with low-Vt devices stays on and trips near 0.6 V.} 0 -130 0 0 0.25 0.25 {}
-T {POR_N switches the release detector off once released: with the reset held the block draws about 2.1 uA at 1.2 V and 36 uA at 1.8 V (tt).} 0 -100 0 0 0.25 0.25 {}
+T {POR_N switches the release detector off once released, because it draws 0.55 uA at 1.2 V and about 40 uA at 1.8 V (tt).} 0 -100 0 0 0.25 0.25 {}
 C {iopin.sym} 0 100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 150 100 0 0 {name=p2 lab=VSS}
 C {opin.sym} 300 100 0 0 {name=p3 lab=POR_N}
@@ -19,31 +19,31 @@ C {lab_pin.sym} 80 300 2 0 {name=l2 sig_type=std_logic lab=POR_N}
 C {lab_pin.sym} 120 330 0 0 {name=l3 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 120 300 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {detector switch, off once released} 170 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=MPA L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=MPA L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 270 0 0 {name=l5 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 600 300 2 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 330 0 0 {name=l7 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 300 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {stack pMOS, short L so X tracks a 10 us ramp; 16 fingers: 10 mV release sigma} 690 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {stack pMOS, short L so X tracks a 10 us ramp} 690 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 270 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {stack nMOS, same L and fingers as MPA} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=0.5 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {stack nMOS, same L as MPA} 1210 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {stack copy 1:1, own instance, 16 fingers} 1730 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.7 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {stack copy 1:1, own instance} 1730 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 330 0 0 {name=l19 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 2200 300 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {full-slope branch, L 3.7 um centres the release; fingers scale with the stack} 2250 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MPC L=0.5 W=0.75 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {full-slope branch, L sets 0.81 V} 2250 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MPC L=0.5 W=0.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l21 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 80 600 2 0 {name=l22 sig_type=std_logic lab=X}
 C {lab_pin.sym} 120 630 0 0 {name=l23 sig_type=std_logic lab=HO}

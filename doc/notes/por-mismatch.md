@@ -41,3 +41,11 @@ The block draws more while the reset is held: 1.10 against 1.02 uA at 1.0 V, 2.0
 still switches the detector off at release, and the iq bench reads 69.3 nA for the block against
 68.7 nA before. On the startup bench at ss, 0 C (whole front end, -10.7 dBm, 2 pF) the rail reaches
 1.0 V at 1.971 us against 1.957 us with the former cells (attempt 3), inside the 2.0 us row.
+
+## Reverted
+The doubled arrays draw about 0.48 uA more while the reset is held (2.09 against 1.61 uA at 1.2 V,
+tt). On the whole IP that slowed the start-up at ss, 0 C from 1.981 to 2.005 us, over the 2.0 us of the
+startup_time row (startup bench, `signoff sim`, schematic, with every other block as landed). The
+arrays of 8 fingers are back, so the release keeps its first-cut mismatch: 4 of 60 samples fall
+outside 0.8 to 1.15 V (worst 0.794 V, tt, 1 ms ramp). A larger array must come with less held
+current.
