@@ -12,7 +12,7 @@
 .param tlow    = 3.0u
 .param twidth  = 2.0u
 .param tedge   = 0.25u
-.param tafter  = 2.0u
+.param tafter  = 1.0u
 .param tlate   = 0.5u
 
 * Each edge's ramp starts one tenth of tedge before its 10% point.

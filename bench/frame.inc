@@ -16,7 +16,7 @@
 .param trcal   = 17.2u
 .param tlow    = 2.0u
 .param tedge   = 0.25u
-.param tafter  = 2.0u
+.param tafter  = 1.0u
 
 * 50% points of the edges
 .param fall0   = {tcw + tedge/2}

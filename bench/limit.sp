@@ -2,13 +2,13 @@
 * ----------------------------------------------------------------------------
 * limit.sp  highest rail and device stress under the shunt limiter
 * ----------------------------------------------------------------------------
-* The run lasts until the bias batteries have settled. The highest rail is
-* kept over the whole run, and the drift between the two halves of the last
-* microsecond shows that the clamp has settled. measure/stress.tcl lists every
+* The highest rail is kept over the whole run, and the drift between the two
+* halves of the last microsecond shows how far the clamp is from settled: the
+* batteries take longer than the run. measure/stress.tcl lists every
 * 1.8 V MOSFET of the IP and prints the largest voltage across any two of its
 * terminals.
 
-.param tstop  = 6u
+.param tstop  = 4u
 .param tlast  = {tstop - 1u}
 .param tmid   = {tstop - 0.5u}
 

@@ -31,10 +31,10 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 | ring_osc | xschem | VDD VSS IB PH1 PH2 PH1B PH2B CLK |
 | ibias | xschem | VDD VSS IB_RING IB_ENV IB_CMP IB_REC |
 | limiter | xschem | VDD VSS |
-| envdet | xschem | RF VDD VSS IB POR_N ENV REF |
+| envdet | xschem | RF VDD VSS IB POR_N RDY ENV REF |
 | hcomp | xschem | VDD VSS IB INP INN OUT |
 | por | xschem | VDD VSS POR_N |
-| demod | SPICE (`spice/demod.spice`) | RF VDD VSS IB_ENV IB_CMP POR_N DOUT |
+| demod | SPICE (`spice/demod.spice`) | RF VDD VSS IB_ENV IB_CMP POR_N RDY DOUT |
 | elard_fe | SPICE (`spice/elard_fe.spice`) | RF VDD VSS POR_N CLK DOUT |
 
 ## 2. Results
@@ -95,8 +95,18 @@ make          # netlists the schematics and runs the main job: the system bench 
 make test     # measurement tests, then signoff run signoff/elard.toml, whole
 ```
 
-`.ci/run` installs what is missing and calls `make test`. `make cputime` prints the time of each bench run
-of the last `signoff run`.
+`.ci/run` installs what is missing and calls `make test`, which ends by printing the wall time of the
+sign-off run and, through `make cputime`, the ngspice user time of every bench run (each deck writes its
+own). Two longer jobs run outside CI and their results are recorded in `doc/`:
+
+```
+make preamble # the whole Gen2 preamble with TRcal at tt (about 100 CPU-min)
+make crossed  # each block's shortest bench at the crossed corners (doc/crossed_corners.rst)
+```
+
+The specification aims at a CI of 30 minutes. That is not reachable with three whole-circuit frame runs
+on today's cells, and CI is over its budget of 40 minutes on 8 cores as well: the pending key cpu_budget
+gives the measured figures.
 
 ## 4. Layout of the project
 
@@ -108,5 +118,6 @@ of the last `signoff run`.
 | `measure/` | PCE, start-up and frame measurements (product code) |
 | `tests/` | measurement tests and their cases |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `crossed/` | configuration of the crossed corners, run outside CI |
 | `doc/` | design review table, design notes, datasheet, plots (`doc/img`) |
-| `tools/` | CPU time of each bench run; the plot generator |
+| `tools/` | CPU record of each deck and its sum; the plot generator |
