@@ -28,8 +28,9 @@ ff_rc_high     ff       1.8 V   70 C    high
 The table gives the worst figure of each row over the six corners and where
 it occurs. Every figure comes from ``signoff sim crossed/elard_crossed.toml``
 on the schematics of the cells as landed with this record (the first-cut
-rectifier bias and ring, the re-armed ibias, the POR with the doubled detector
-arrays and the comparator with the steered hysteresis current). The
+rectifier bias, ring and POR, the re-armed ibias and the comparator with the
+steered hysteresis current). The ring, battery and limiter
+runs were made before the re-armed ibias landed, on the first-cut ibias. The
 envelope detector's shortest bench is the whole-IP demod run, and it was not
 run at these corners.
 
@@ -46,7 +47,7 @@ ring_phase_gap  at least 0 ns              209 ns, fs_1v2           met
 bat_settle      at most 5 us               8.5 to 17.8 us,          missed
                                            worst ss_rc_low
 bias_start      at most 1 us, 1 us ramp    0.46 us, ss_cold_1v8     met
-por_release     0.8 to 1.15 V, 10 us ramp  1.220 V, ss_cold_1v8     missed
+por_release     0.8 to 1.15 V, 10 us ramp  1.213 V, ss_cold_1v8     missed
 por_reassert    0.3 to 0.7 V               0.746 V, fs_1v2          missed
 cmp_hyst        at least 1 mV              7.0 mV, fs_1v2           met
 ==============  =========================  =======================  ===========
@@ -59,7 +60,7 @@ pending list. The ring's clock leaves its 1.2 to 4.0 MHz row at three
 crossings. The decoder counters are sized for 1 to 6 MHz, so only the slow
 end (1.05 MHz at ss, 0 C on a 1.8 V rail) reaches past what the logic
 accepts. The batteries miss their 5 us at every crossing, as they do at the
-locked corners with this bias. The POR releases at 1.22 V at ss, 0 C when the
+locked corners with this bias. The POR releases at 1.213 V at ss, 0 C when the
 rail ramps to 1.8 V in 10 us, because the faster ramp outruns its delay
 capacitor. At fs on a 1.2 V rail the reset re-asserts at 0.746 V, above its
 0.7 V row. The comparator's rising delay at 20 mV of overdrive is 387 ns at

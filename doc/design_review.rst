@@ -278,8 +278,9 @@ listed below. A state that says open stands in the pending list.
      - End-stage devices exceed 1.95 V at a 1.95 V clamp.
      - serious
      - Open. The limit bench now prints the largest voltage across any two
-       terminals of every 1.8 V MOSFET of the IP.
-     - ``limit`` (project row lim_stress).
+       terminals of every 1.8 V MOSFET of the IP (vstress_max_v, from
+       ``measure/stress.tcl``); its row waits for a clamp run that settles.
+     - ``limit`` (pending key device_stress).
    * - C5
      - The pce bench reads the corner from the rail and leaves drift
        unbounded.
@@ -293,8 +294,9 @@ listed below. A state that says open stands in the pending list.
        before the bias settled.
      - serious
      - Any delay over 0.5 us is an error, DOUT edges count from REF's release
-       to 2 us after the pulse, every time comes from the deck's parameters,
-       and the pulse comes after the release.
+       to 1 us after the pulse (2 us asked; CI's time, pending key
+       demod_window), every time comes from the deck's parameters, and the
+       pulse comes after the release.
      - ``demod`` (demod_fall, demod_rise, demod_mismatch).
    * - C7
      - The frame count missed clock stalls and early DOUT errors.
@@ -326,9 +328,10 @@ listed below. A state that says open stands in the pending list.
    * - C11
      - The clamp run ended before the pump settled.
      - serious
-     - The limit run lasts 6 us, keeps the highest rail of the whole run and
-       prints the drift of its last microsecond.
-     - ``limit`` (lim_clamp, project row lim_drift).
+     - Open. The limit run keeps the highest rail of the whole run and prints
+       the drift of its last microsecond, but still lasts 4 us against the
+       8.4 us that the batteries take, for CI's time.
+     - ``limit`` (lim_clamp; pending key clamp_settle).
    * - C12
      - CI at the edge of its time.
      - serious
@@ -389,6 +392,6 @@ listed below. A state that says open stands in the pending list.
    * - V5
      - The power budget covered only tt.
      - serious
-     - iq is printed at every corner (project row iq_corners, 2.5 uA); the
-       bias at CLK/4 once settled is on the branch only.
-     - ``iq`` (iq_budget, iq_corners).
+     - Open. iq at every corner costs two more whole-IP runs, over CI's
+       time; the bias at CLK/4 once settled is on the branch only.
+     - ``iq`` (iq_budget; pending key iq_corners).
