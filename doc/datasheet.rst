@@ -60,37 +60,36 @@ Shunt capacitance at RF     0.41 pF             with a 0.1 pF pad
 =============================
 
 The figures below are from runs on the schematics; no block is drawn yet, so
-no figure is from an extracted layout. They are the
-figures of the project's results table, which names the bench and corner of
-each.
+no figure is from an extracted layout. They are the figures of the project's
+results table, which names the bench and corner of each.
 
 =============================  ============  ==================================
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
-PCE, -5 dBm, 20 kOhm           >= 15%        17.3 to 22.9% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.35 V (ff_hot) to 1.68 V
-                                             (ss_cold) from preset
-                                             batteries; see below
-Start-up to 1.0 V on 2 pF      <= 2.0 us     0.99 to 1.96 us
-Limiter clamp, +5 dBm          <= 1.95 V     1.56 to 1.86 V
+PCE, -5 dBm, 20 kOhm           >= 15%        17.2 to 22.6% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.55 V (tt), 1.68 V (ss_cold)
+                                             from preset batteries
+Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 1.98 us
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
-Demodulator delay              <= 0.5 us     0.41 us worst (fall, ss_cold,
+Limiter phase margin           >= 45 deg     86 deg worst
+Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
                                              -3 dBm)
 POR release                    0.8-1.15 V    0.82 to 1.13 V
 POR re-assert                  0.3-0.7 V     0.59 to 0.64 V
-Blocks' current, 1.2 V, tt     <= 2.0 uA     1.24 uA
-Preamble at tt, 330 pF         0 errors      0 frame errors
+Comparator hysteresis          > 0           7.1 to 14.8 mV, 30 samples
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.23 uA
 =============================  ============  ==================================
 
 The output figure comes from the pce bench, whose rail and batteries start
-preset near 1.6 V. From empty batteries under CW the rail climbs to 1.44 V at
-30 us (tt), but in the system bench, once a delimiter has taken it to about
-0.9 V, it stays near 0.99 V between pulses at tt and falls through the run at
-ss_cold and ff_hot; this is an open fault of the design (rail_low_state in the
-pending list).
+preset near their settled values. In the system bench, which starts from a
+1.2 V rail with every battery empty, the rectifier's follower bias holds the
+rail at tt but loses it after a delimiter at ss_cold and ff_hot; this is an
+open fault of the design (rail_low_state and rect_bias in the pending list).
 
-The plot of the system bench at tt (rail, received envelope, POR_N and DOUT)
-is doc/img/system_tt.png. The curves of PCE against input power and of
+The plot doc/img/system_tt.png is from the system bench of the first circuit
+(rail from 1.2 V with every other node at zero, 41.5 us), before the physical
+start and the reference changes of this release; it is kept until a run of
+the current bench is plotted. The curves of PCE against input power and of
 start-up are not plotted yet, and the area is not known until the rectifier
 is drawn.
 

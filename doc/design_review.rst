@@ -315,7 +315,7 @@ listed below. A state that says open stands in the pending list.
      - serious
      - Hysteresis from a small current that the output steers into the
        winning side: 7.1 to 14.8 mV over 30 samples at tt, with the delay
-       no slower. The ENV - REF offset at CW is 17 mV at ff, 70 C and -3 dBm
+       no slower. The ENV - REF offset at CW is 19 mV at ff, 70 C and -3 dBm
        while REF's release waits on POR_N alone; open.
      - ``trip`` (cmp_hyst_mismatch, cmp_trip_hi, cmp_trip_lo).
    * - C10

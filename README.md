@@ -39,50 +39,54 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 
 ## 2. Results
 
-Figures below come from runs of the named bench on the schematics (no block is drawn yet). The
-system and batstart figures are from `signoff sim` runs on the current cells; every other figure is
-from a run of `.ci/run` in a clean clone of the cells as they are now, whose system and batstart runs
-had not finished when these figures were taken, so its verdict line was not seen. The corners are tt
-(1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are those of the specification's
-locked limits and of the project's own rows in `signoff/elard.toml`. Only a SIGNOFF PASS of
-`signoff run` signs the design off, and this design is not signed off: every unmet row stands in
-`signoff/pending` with its best figure.
+Figures below come from runs of the named bench on the schematics (no block is drawn yet), on the cells
+as they are now. The pce, startup, biasstart, limleak and limloop figures are from a run of `.ci/run` in
+a clean clone, stopped before its end to make way for the runs that CI needed more; the other figures are
+from `signoff sim` runs of the same benches, named in the table. The corners are tt (1.5 V, 27 C),
+ss_cold (ss, 1.2 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are
+those of the specification's locked limits and of the project's own rows in `signoff/elard.toml`. Only a
+SIGNOFF PASS of `signoff run` signs the design off, and this design is not signed off: every unmet row
+stands in `signoff/pending` with its best figure.
 
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
-| pce_m5dbm | >= 15% | 21.5% / 19.9% tt 860 / 960 MHz; 22.9% / 20.8% ss_cold; 18.6% / 17.3% ff_hot | pce, every corner | met |
-| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot; rail and batteries start preset near 1.6 V (see rail_low_state below) | pce | met on its bench |
-| startup_time | <= 2.0 us | 0.99 us tt; 1.96 us ss_cold; 1.20 us ff_hot | startup, every corner | met |
-| startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner | met |
-| bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner | met |
-| lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot | limit, every corner | met |
-| lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner | met |
-| lim_pm | >= 45 deg | 86 deg worst | limloop, every corner, 10 uA to 2 mA | met |
-| demod_fall | <= 0.5 us | 0.17 to 0.41 us (worst ss_cold, -3 dBm) | demod, every corner, both powers | met |
-| demod_rise | <= 0.5 us | 0.26 to 0.30 us | demod, every corner, both powers | met |
-| demod_mismatch | 0 bits | 0 bit errors in 10 samples at each power | demod, tt | met |
-| por_release | 0.8 to 1.15 V | 0.82 to 1.13 V (1.13 V ss_cold, 10 us ramp) | por, every corner, 10 us and 1 ms ramps | met |
-| por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner | met |
-| iq_budget | <= 2.0 uA | 1.24 uA (ring 0.34, bias 0.09, demodulator 0.74, POR 0.07) | iq, tt, 1.2 V | met |
-| main_typ | 0 errors | 0 frame errors; DOUT within 0.29 us of each edge; rail minimum 0.885 V | system, tt | met |
-| main_all | 0 errors | 0 tt; 5 ss_cold (rail down to 0.58 V); 5 ff_hot (rail down to 0.51 V, one fall of POR_N) | system, every corner | missed at ss_cold and ff_hot |
-| bias_start_0v8 | <= 1.0 us | 0.69 us | biasstart, ss_cold, 0.8 V | met |
-| ring_swing_0v8 | >= 90% | 102.7% | ring, ss_cold, 0.8 V | met |
+| pce_m5dbm | >= 15% | 21.5% / 19.3% tt 860 / 960 MHz; 22.6% / 20.3% ss_cold; 18.5% / 17.2% ff_hot | pce, every corner (CI run) | met |
+| vout_sens | >= 1.2 V | 1.55 V tt; 1.68 V ss_cold; rail and batteries start preset near their settled values | pce (CI run); ff_hot not rerun | met where run |
+| startup_time | <= 2.0 us | 1.00 us tt; 1.98 us ss_cold; 1.23 us ff_hot | startup, every corner (CI run) | met |
+| startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner (CI run) | met |
+| bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner (CI run) | met |
+| lim_clamp | <= 1.95 V | 1.862 V ss_cold, drift 0.66 mV/us over the last us; 1.73 V tt and 1.56 V ff_hot on the first circuit | limit, ss_cold, 4 us (signoff sim) | met where run |
+| lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner (CI run) | met |
+| lim_pm | >= 45 deg | 86.1 deg worst (ss_cold, 10 uA) | limloop, every corner (CI run) | met |
+| demod_fall | <= 0.5 us | 0.15 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (signoff sim) | met |
+| demod_rise | <= 0.5 us | 0.26 to 0.34 us | demod, every corner, both powers (signoff sim) | met |
+| demod_mismatch | 0 bits | 0 bit errors in 20 samples; worst delay 0.453 us (rise, -10.7 dBm, sample 9) | demod, tt, 10 samples at each power (signoff sim) | met |
+| por_release | 0.8 to 1.15 V | 0.82 to 1.13 V (1.13 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
+| por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner (signoff sim) | met |
+| por_release_mismatch | 0.8 to 1.15 V | 4 of 60 samples outside, worst 0.794 V (tt, 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | missed |
+| iq_budget | <= 2.0 uA | 1.23 uA (ring 0.34, bias 0.09, demodulator 0.73, POR 0.07) | iq, tt, 1.2 V (signoff sim) | met |
+| main_typ | 0 errors | met on the first circuit's bench (0 frame errors, 1/30 step); the run of the current bench at tt had not finished when this table was written | system, tt | met before, not rerun to the end |
+| main_all | 0 errors | not rerun at ss_cold and ff_hot on these cells; the follower bias lost the rail there before | system | listed as missed |
+| bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
+| cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
+| bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
 | ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner | met |
 | bat_settle | <= 5 us | 8.4 us | batstart, tt | missed |
 
-![system bench at tt](doc/img/system_tt.png)
+The system bench now starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
+and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
+after RTcal; the whole preamble with TRcal is `make preamble`, outside CI. The follower bias of the
+landed rectifier still loses the rail after a delimiter at ss_cold and ff_hot (pending keys rail_low_state
+and rect_bias). A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
+recorded in the design notes, but it is not landed: it has no PCE, start-up or frame figure yet.
 
-The system bench at tt (plot above, made by `tools/plot_frame.gp` from that run) shows the open fault
-in the rail: from 1.2 V with empty batteries it falls to 0.885 V in the delimiter and then stays near
-0.99 V between pulses, and at ss_cold and ff_hot it falls through the whole run. A CW run from the
-same start at tt (a scratch copy of the system bench with the envelope held at 1, 30 us, signoff sim)
-climbs from 1.11 V at 4 us to 1.44 V at 30 us, still rising, towards the 1.54 V that vout_sens
-reports; in the system run, once the rail has fallen near 1.0 V, it does not climb again within the
-run. It stands in `signoff/pending` as rail_low_state.
+Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
+capacitor corners) are recorded in `doc/crossed_corners.rst`; the limiter, ibias and comparator hold
+there, while the ring's clock, the POR and the battery charge-up miss rows that stand in the pending
+list.
 
 The model, the logic, the flow and the drawn rectifier are not built yet; their rows stand in
-`signoff/pending`. The last whole `signoff run` and the CPU time of each bench are printed by CI.
+`signoff/pending`. CI prints the wall time of the sign-off run and the ngspice user time of every run.
 
 ## 3. Use
 

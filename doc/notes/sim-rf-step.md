@@ -40,3 +40,11 @@ number of iterations unchanged (16777 against 16899).
 The remaining levers are fewer MOSFETs on the whole IP and shorter runs. Each
 deck writes its own ngspice user time (`tools/ngspice_cpu.sh`), and
 `make cputime`, which CI runs, prints the sum for each bench.
+
+Under the load of a whole sign-off run (eight ngspice runs on the eight cores
+of this machine) every run takes about 1.5 times the user time that it takes
+alone: the pce runs at 1/20 took 1000 to 1130 s against 690 s for the
+yardstick. The demod runs at 1/10 took 490 to 600 s for 6 us of carrier. At
+1/10 ngspice needs more Newton iterations a step, so a halving of the step
+count saves only about 40%: 2 us of the demod deck at 1/10 cost about the same
+on the first-cut and the current cells (190 and 154 s).
