@@ -9,7 +9,7 @@
 * tcw is the CW lead-in: it must cover the bias becoming ready and REF's
 * release at every corner. Symbol lengths run between 50% points of falling
 * edges, and every symbol ends in its tlow pulse.
-.param tcw     = 3.0u
+.param tcw     = 4.0u
 .param tdelim  = 12.5u
 .param tari    = 6.25u
 .param rtcal   = 15.6u
