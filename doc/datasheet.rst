@@ -82,9 +82,11 @@ Blocks' current, 1.2 V, tt     <= 2.0 uA     1.23 uA
 
 The output figure comes from the pce bench, whose rail and batteries start
 preset near their settled values. In the system bench, which starts from a
-1.2 V rail with every battery empty, the rectifier's follower bias holds the
-rail at tt but loses it after a delimiter at ss_cold and ff_hot; this is an
-open fault of the design (rail_low_state and rect_bias in the pending list).
+1.2 V rail with every battery empty, the rail comes back after the delimiter
+at tt (0.912 V lowest), but DOUT misses three edges of the frame there, and on
+the first circuit's bench the rectifier's follower bias lost the rail at
+ss_cold and ff_hot. These are open faults of the design (main_typ, main_all,
+rail_low_state and rect_bias in the pending list).
 
 The plot doc/img/system_tt.png is from the system bench of the first circuit
 (rail from 1.2 V with every other node at zero, 41.5 us), before the physical

@@ -309,7 +309,10 @@ listed below. A state that says open stands in the pending list.
      - serious
      - REF's leak device cut from 2 by 2 um to 0.7 by 2 um: 4.8 mV/us at
        ff, 70 C against 12.9 before, a 60 mV droop against a 148 mV margin.
-     - ``system`` (main_all); design note on the reference droop.
+       On the corrected system bench at tt the frame is then missed after
+       the delimiter (main_typ, 4 errors); the slower leak is the first
+       suspect, as in the note on the reference hold; open.
+     - ``system`` (main_typ, main_all); design note on the reference droop.
    * - C9
      - Comparator load mismatch swamps its hysteresis.
      - serious

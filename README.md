@@ -65,8 +65,8 @@ stands in `signoff/pending` with its best figure.
 | por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner (signoff sim) | met |
 | por_release_mismatch | 0.8 to 1.15 V | 4 of 60 samples outside, worst 0.794 V (tt, 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | missed |
 | iq_budget | <= 2.0 uA | 1.23 uA (ring 0.34, bias 0.09, demodulator 0.73, POR 0.07) | iq, tt, 1.2 V (signoff sim) | met |
-| main_typ | 0 errors | met on the first circuit's bench (0 frame errors, 1/30 step); the run of the current bench at tt had not finished when this table was written | system, tt | met before, not rerun to the end |
-| main_all | 0 errors | not rerun at ss_cold and ff_hot on these cells; the follower bias lost the rail there before | system | listed as missed |
+| main_typ | 0 errors | 4 frame errors: the delimiter's rising edge 0.547 us late, then 3 edges missing after data-0's fall; rail minimum 0.912 V, +195 mV back after the delimiter | system, tt (signoff sim) | missed on the corrected bench (0 errors on the first circuit's bench) |
+| main_all | 0 errors | 4 at tt (as main_typ); ss_cold and ff_hot not run to the end on these cells | system | missed |
 | bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
 | cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
@@ -77,7 +77,9 @@ The system bench now starts physically: the rail at 1.2 V, the stage nodes at th
 and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
 after RTcal; the whole preamble with TRcal is `make preamble`, outside CI. The follower bias of the
 landed rectifier still loses the rail after a delimiter at ss_cold and ff_hot (pending keys rail_low_state
-and rect_bias). A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
+and rect_bias). On this corrected bench the frame at tt is no longer received: after the delimiter DOUT
+answers late and then misses data-0's rise and RTcal. The slower leak of REF, sized for the fast corner's
+delimiter, is the first suspect; it is not diagnosed yet. A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
 recorded in the design notes, but it is not landed: it has no PCE, start-up or frame figure yet.
 
 Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
