@@ -351,7 +351,9 @@ listed below. A state that says open stands in the pending list.
    * - C14
      - Batteries charge in 8.4 us against 5 us.
      - serious
-     - Open on the landed cells (bat_settle); 5.08 us at tt on the branch.
+     - Open on the landed cells: 12.7 us at tt with the re-armed ibias,
+       against 8.4 us with the first-cut one, not yet explained; 5.08 us at
+       tt on the branch.
      - ``batstart`` (bat_settle).
 
 4. Review of revision 3

@@ -70,8 +70,8 @@ stands in `signoff/pending` with its best figure.
 | bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
 | cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
-| ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner | met |
-| bat_settle | <= 5 us | 8.4 us | batstart, tt | missed |
+| ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner (signoff sim) | met |
+| bat_settle | <= 5 us | 12.7 us tt (8.4 us with the first-cut ibias); 18.7 us ss_cold, 13.2 us ff_hot | batstart (signoff sim) | missed |
 
 The system bench now starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
 and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
