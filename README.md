@@ -55,7 +55,7 @@ stands in `signoff/pending` with its best figure.
 | startup_time | <= 2.0 us | 1.00 us tt; 1.98 us ss_cold; 1.23 us ff_hot | startup, every corner (CI run) | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner (CI run) | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner (CI run) | met |
-| lim_clamp | <= 1.95 V | 1.862 V ss_cold, drift 0.66 mV/us over the last us; 1.73 V tt and 1.56 V ff_hot on the first circuit | limit, ss_cold, 4 us (signoff sim) | met where run |
+| lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot (drift over the last us 0.67 / 0.66 / 1.77 mV/us) | limit, every corner, 4 us (signoff sim) | met |
 | lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner (CI run) | met |
 | lim_pm | >= 45 deg | 86.1 deg worst (ss_cold, 10 uA) | limloop, every corner (CI run) | met |
 | demod_fall | <= 0.5 us | 0.15 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (signoff sim) | met |
