@@ -10,7 +10,7 @@
 * PCE and the clamp take 1/20, within 0.1 point of PCE at 1/40. Start-up from
 * zero takes 1/30, because a coarser step reads the early rail high. Benches
 * that judge timing or current (demod, system, iq) take 1/10, whose delays
-* came 9 to 12 ns later than at 1/20.
+* came 9 to 12 ns later than at 1/20; the system bench was not compared.
 .param   rf_step        = {1/(20*fin)}
 .param   rf_step_start  = {1/(30*fin)}
 .param   rf_step_timing = {1/(10*fin)}

@@ -48,3 +48,9 @@ yardstick. The demod runs at 1/10 took 490 to 600 s for 6 us of carrier. At
 1/10 ngspice needs more Newton iterations a step, so a halving of the step
 count saves only about 40%: 2 us of the demod deck at 1/10 cost about the same
 on the first-cut and the current cells (190 and 154 s).
+
+The 1/10 step of the timing benches was checked on the demod delays only (tt,
+-10.7 dBm: 0.282 and 0.326 us against 0.273 and 0.314 us at 1/20) and on the
+iq figure (1.231 uA against 1.232 uA at the first circuit's 1/30 step). The
+system bench at 1/10 has not been compared with a finer step: its one run at
+1/20 on these cells was stopped before the end to free the machine.
