@@ -54,3 +54,25 @@ The 1/10 step of the timing benches was checked on the demod delays only (tt,
 iq figure (1.231 uA against 1.232 uA at the first circuit's 1/30 step). The
 system bench at 1/10 has not been compared with a finer step: its one run at
 1/20 on these cells was stopped before the end to free the machine.
+
+The Newton iterations were profiled once more on the first 0.3 us of the demod
+deck (tt, -10.7 dBm, the run folder of a `signoff sim` run repeated by ngspice
+with `rusage all`, five copies sharing the machine). The carrier alone accounts
+for 1.5 of the 3.6 iterations a step:
+
+| variant                       | time points | iterations | per point |
+|-------------------------------|-------------|------------|-----------|
+| 1/10 period step (as landed)  | 2755        | 9841       | 3.57      |
+| carrier off                   | 2750        | 5569       | 2.02      |
+| abstol 1e-10                  | 2755        | 9841       | 3.57      |
+| vntol 1e-5                    | 2755        | 9664       | 3.51      |
+| method gear                   | 4769        | 16117      | 3.38      |
+| 1/7 period maximum step       | 2966        | 10351      | 3.49      |
+| 1/15 period step              | 4127        | 13561      | 3.29      |
+| 1/20 period step              | 5500        | 17101      | 3.11      |
+
+At a 1/7 maximum the truncation-error control already takes steps shorter than
+1/10 of a period, so a coarser maximum step saves nothing, and no tolerance
+changes the count. Two iterations a point is the least that ngspice takes, and
+the device load is 78% of the time, so the cost of a microsecond of carrier
+follows the number of MOSFETs.
