@@ -78,8 +78,11 @@ and flying capacitor empty and each switch gate on its own source (`bench/railst
 after RTcal; the whole preamble with TRcal is `make preamble`, outside CI. The follower bias of the
 landed rectifier still loses the rail after a delimiter at ss_cold and ff_hot (pending keys rail_low_state
 and rect_bias). On this corrected bench the frame at tt is no longer received: after the delimiter DOUT
-answers late and then misses data-0's rise and RTcal. The slower leak of REF, sized for the fast corner's
-delimiter, is the first suspect; it is not diagnosed yet. A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
+answers late and then misses data-0's rise and RTcal. A run of the same start at full carrier (16 us, tt,
+`signoff sim`) shows why: REF is captured when POR_N releases, 1.3 us in, and the carrier's envelope then
+falls by 126 mV in 15 us as the batteries charge, under REF from 12 us on. REF's bypass must end once the
+batteries have settled, which the rectifier bias does not signal yet (design note on the envelope drift).
+A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
 recorded in the design notes, but it is not landed: it has no PCE, start-up or frame figure yet.
 
 Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
