@@ -46,6 +46,14 @@ synthetic $path 0.28284271 1.0 2000.0 50e-6 2e6 2.2e-6
 set result [pce::measure [pce::read_table $path] 50.0 0.1e-6]
 check ramp_drift [expr {abs([dict get $result drift_mv_us] - 2.0) < 0.02}] "drift [dict get $result drift_mv_us], 2 expected"
 
+# A falling output reads with its sign: -1.5 mV/us, not +1.5. Clock rises at
+# 0.5, 1.0, 1.5 and 2.0 us lie after 0.1 us, so three whole periods.
+set path [file join $work ramp_down.dat]
+synthetic $path 0.28284271 1.2 -1500.0 50e-6 2e6 2.2e-6
+set result [pce::measure [pce::read_table $path] 50.0 0.1e-6]
+check ramp_down_drift [expr {abs([dict get $result drift_mv_us] + 1.5) < 0.02}] "drift [dict get $result drift_mv_us], -1.5 expected"
+check ramp_down_periods [expr {[dict get $result periods] == 3}] "periods [dict get $result periods], 3 expected"
+
 # A real resistive load in ngspice: 150 ohm on a 50 ohm source takes 75%.
 set deck [file join $cases resistor.sp]
 set log [file join $work resistor.log]
