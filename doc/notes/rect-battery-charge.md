@@ -38,3 +38,15 @@ plate parasitic.
 
 While the start-up boost runs (battery-tail note), the bias draws about 0.4 uA more. It ends about
 8 us after IB_REC flows and draws nothing afterwards.
+
+## Charge-up on the landed cells
+
+A copy of the batstart deck that writes the bias buses (tt, 1.5 V rail, `signoff sim`, 24 us, schematic)
+gave a last battery at 90% after 12.7 us, as the bench. At 5 us the nMOS batteries stood at 0.40 V
+and the pMOS batteries at 0.25 V, 82% and 76% of their values at the end of the run (0.49 V and 0.32 V).
+The buses were at their targets within 1 us; the batteries then rose in steps, one for each PH2 pulse,
+and crept up by a further 20% over the next 20 us. Each PH2 moves a battery 60% of the way to its
+flying capacitor (600 fF against 400 fF for the nMOS battery), and the bias clock is CLK/4, 0.49 MHz at
+tt on a 1.5 V rail, so three transfers take 6 us. A 5 us charge-up needs the bias clock at CLK while
+the batteries charge, as revision 3 of the architecture allows, and that is the ready-signal work of
+the both-way bias.
