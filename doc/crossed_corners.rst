@@ -31,8 +31,8 @@ on the schematics of the cells as landed with this record (the first-cut
 rectifier bias, ring and POR, the re-armed ibias and the comparator with the
 steered hysteresis current). The ring, battery and limiter
 runs were made before the re-armed ibias landed, on the first-cut ibias. The
-envelope detector's shortest bench is the whole-IP demod run, and it was not
-run at these corners.
+envelope detector's shortest bench is the whole-IP demod run, on the same
+cells as the other rows, with RDY still tied to POR_N.
 
 ==============  =========================  =======================  ===========
 Row             Limit                      Worst figure             State
@@ -50,7 +50,45 @@ bias_start      at most 1 us, 1 us ramp    0.46 us, ss_cold_1v8     met
 por_release     0.8 to 1.15 V, 10 us ramp  1.213 V, ss_cold_1v8     missed
 por_reassert    0.3 to 0.7 V               0.746 V, fs_1v2          missed
 cmp_hyst        at least 1 mV              7.0 mV, fs_1v2           met
+demod_fall      at most 0.5 us, -10.7 and  0.479 us, sf_1v2,        met
+                -3 dBm                     -3 dBm
+demod_rise      at most 0.5 us, -10.7 and  0.396 us, sf_1v2,        met
+                -3 dBm                     -10.7 dBm
 ==============  =========================  =======================  ===========
+
+2.1 Demodulator
+---------------
+
+The demod bench ramps the rail to the corner's vdd in 0.5 us from a bench
+source, lets the real POR release REF, and sends one 2 us pulse of 80% depth
+whose falling edge starts at 3.0 us. Each delay runs from the 10% point of
+its envelope edge, and a delay over 0.5 us, a missing or extra DOUT edge or a
+release of REF after the pulse counts as a bit error. The table below gives
+every run, each made by ``signoff sim crossed/elard_crossed.toml demod
+--corner CORNER --at prf_dbm=POWER -j 1`` on the schematics, with the ngspice
+user time of the run while two to four other runs shared the machine.
+
+===========  =======  =======  =====  =====  ======  =====  ======  ====  ===
+Corner       Power    Release  Fall   Rise   Offset  Step   Errors  CPU   Run
+             (dBm)    (us)     (us)   (us)   (mV)    (mV)           (s)
+===========  =======  =======  =====  =====  ======  =====  ======  ====  ===
+ss_cold_1v8  -10.7    2.171    0.287  0.311  81.1    320.5  0       527   1
+ff_hot_1v2   -10.7    1.306    0.206  0.347  32.3    204.4  0       542   2
+sf_1v2       -10.7    1.858    0.451  0.396  89.0    293.6  0       518   3
+fs_1v2       -10.7    1.673    0.226  0.254  79.0    262.7  0       597   4
+ss_rc_low    -10.7    1.877    0.284  0.255  111.7   307.3  0       488   5
+ff_rc_high   -10.7    1.352    0.265  0.326  53.9    197.3  0       573   6
+ss_cold_1v8  -3       2.170    0.307  0.278  85.0    354.0  0       569   7
+ff_hot_1v2   -3       1.306    0.200  0.317  41.4    296.3  0       622   8
+sf_1v2       -3       1.858    0.479  0.360  99.7    341.2  0       574   9
+fs_1v2       -3       1.673    0.239  0.248  88.6    330.9  0       669   10
+ss_rc_low    -3       1.880    0.304  0.211  119.2   357.6  0       531   11
+ff_rc_high   -3       1.352    0.241  0.352  49.2    295.3  0       718   12
+===========  =======  =======  =====  =====  ======  =====  ======  ====  ===
+
+Offset is ENV less REF just before the falling edge, and step is the fall of
+ENV over the pulse. Run N is the output folder ``build/crossed-dem-N`` of that
+command.
 
 3. Cases not mended
 ===================
@@ -65,3 +103,20 @@ rail ramps to 1.8 V in 10 us, because the faster ramp outruns its delay
 capacitor. At fs on a 1.2 V rail the reset re-asserts at 0.746 V, above its
 0.7 V row. The comparator's rising delay at 20 mV of overdrive is 387 ns at
 sf, the slowest of the crossings, against 172 to 272 ns at the others.
+
+The demodulator meets both delays at both powers at every crossing, with no
+bit error, and REF leaves its bypass 1.31 to 2.17 us into the run, at least
+0.8 us before the pulse. Two figures sit close to their limits. At sf on a
+1.2 V rail the fall delay is 0.451 us at -10.7 dBm and 0.479 us at -3 dBm,
+against 0.15 to 0.40 us at the locked corners. A rerun of the -3 dBm case
+with the detector nodes saved (the same deck with more saved nodes, the same
+figures) splits it into 0.24 us for ENV to fall through the 100 mV offset to
+REF and 0.24 us for the comparator, which is slowest at sf. The offset grows
+with the carrier, so the stronger carrier gives the longer fall. The 21 ns
+left is about twice the 9 to 12 ns by which the 1/10 step reads delays late
+against 1/20, and the mismatch runs are made at tt only, so this crossing is
+the first where a mismatch sample would miss. At ff, 70 C on a 1.2 V rail the
+ENV to REF offset at CW is 32 mV at -10.7 dBm and 41 mV at -3 dBm, below the
+43 to 49 mV of hysteresis plus five sigma of comparator offset that the
+design review asks for. That is the small offset of the pending list at
+ff_hot, and it waits on RDY as well.
