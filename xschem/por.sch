@@ -55,42 +55,24 @@ C {lab_pin.sym} 600 600 2 0 {name=l26 sig_type=std_logic lab=POR_N}
 C {lab_pin.sym} 640 630 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {HO low while switched off} 690 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 600 0 0 {name=MLP1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=P1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 600 0 0 {name=MLP L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 600 2 0 {name=l30 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 630 0 0 {name=l31 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {low-Vt stack, 2 x 20 um for 25 nA at 1.2 V} 1210 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 600 0 0 {name=MLP2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1640 600 2 0 {name=l34 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1680 630 0 0 {name=l35 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1680 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {low-Vt stack, second half} 1730 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 600 0 0 {name=MLN1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {low-Vt stack, one 20 um device: a floating node between two long devices ran far outside the rails} 1210 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 600 0 0 {name=MLN L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 0 {name=l37 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2160 600 2 0 {name=l38 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 2200 630 0 0 {name=l39 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 2200 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {low-Vt stack} 2250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=MLN2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 870 0 0 {name=l41 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 80 900 2 0 {name=l42 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 120 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {low-Vt stack} 170 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 900 0 0 {name=MLM1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 900 0 0 {name=MLM L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 870 0 0 {name=l45 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 600 900 2 0 {name=l46 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 640 930 0 0 {name=l47 sig_type=std_logic lab=M1}
+C {lab_pin.sym} 640 930 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 900 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {stack copy 1:1} 690 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 900 0 0 {name=MLM2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 870 0 0 {name=l49 sig_type=std_logic lab=M1}
-C {lab_pin.sym} 1120 900 2 0 {name=l50 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1160 930 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 900 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {stack copy 1:1} 1210 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 900 0 0 {name=MLB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 0 {name=l53 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1640 900 2 0 {name=l54 sig_type=std_logic lab=VSS}
