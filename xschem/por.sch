@@ -25,18 +25,18 @@ C {lab_pin.sym} 600 300 2 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 330 0 0 {name=l7 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 300 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {stack pMOS, short L so X tracks a 10 us ramp} 690 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=1 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 270 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {stack nMOS, same L as MPA} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {stack nMOS, one device of four times the array area for a quarter of its offset sigma} 1210 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=1 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {stack copy 1:1, own instance} 1730 280 0 0 0.2 0.2 {}
+T {stack copy 1:1, own instance, sized as MNA: its offset counts twice in the release} 1730 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=VSS}
