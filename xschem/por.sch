@@ -109,12 +109,12 @@ C {lab_pin.sym} 1640 1200 2 0 {name=l74 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1680 1230 0 0 {name=l75 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1680 1200 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {latch, minimum size} 1730 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1200 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1200 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 1170 0 0 {name=l77 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2160 1200 2 0 {name=l78 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 2200 1230 0 0 {name=l79 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2200 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {latch, minimum size} 2250 1180 0 0 0.2 0.2 {}
+T {latch, low Vt: holds QB low against MOP1 leakage down to 0.7 V at fs} 2250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1500 0 0 {name=MON2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1470 0 0 {name=l81 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 80 1500 2 0 {name=l82 sig_type=std_logic lab=HO}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 600 1500 2 0 {name=l86 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 640 1530 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1500 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {sets only with D empty} 690 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1500 0 0 {name=MON3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1500 0 0 {name=MON3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1470 0 0 {name=l89 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1120 1500 2 0 {name=l90 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1160 1530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 1500 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {latch hold, minimum size} 1210 1480 0 0 0.2 0.2 {}
+T {latch hold, low Vt as MON1} 1210 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 1500 0 0 {name=MQP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1470 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1640 1500 2 0 {name=l94 sig_type=std_logic lab=QB}
