@@ -37,12 +37,12 @@ C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {stack copy 1:1, own instance, sized as MNA: its offset counts twice in the release} 1730 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.9 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 330 0 0 {name=l19 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 2200 300 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {full-slope branch, L sets 0.81 V} 2250 280 0 0 0.2 0.2 {}
+T {full-slope branch, L centres both ramps in the window} 2250 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MPC L=0.5 W=0.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l21 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 80 600 2 0 {name=l22 sig_type=std_logic lab=X}
