@@ -30,13 +30,13 @@ C {lab_pin.sym} 1160 270 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {stack nMOS, one device of four times the array area for a quarter of its offset sigma} 1210 280 0 0 0.2 0.2 {}
+T {stack nMOS, W/L of the old array at four times its area} 1210 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=1 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {stack copy 1:1, own instance, sized as MNA: its offset counts twice in the release} 1730 280 0 0 0.2 0.2 {}
+T {stack copy 1:1, own instance, its offset counts twice} 1730 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.9 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 600 2 0 {name=l30 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 630 0 0 {name=l31 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {low-Vt stack, one 20 um device: a floating node between two long devices ran far outside the rails} 1210 580 0 0 0.2 0.2 {}
+T {low-Vt stack, one 20 um device so no inner node floats} 1210 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 600 0 0 {name=MLN L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 0 {name=l37 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2160 600 2 0 {name=l38 sig_type=std_logic lab=X2}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 2200 1170 0 0 {name=l77 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2160 1200 2 0 {name=l78 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 2200 1230 0 0 {name=l79 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2200 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {latch, low Vt: holds QB low against MOP1 leakage down to 0.7 V at fs} 2250 1180 0 0 0.2 0.2 {}
+T {latch, low Vt holds QB against pMOS leakage at fs} 2250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1500 0 0 {name=MON2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1470 0 0 {name=l81 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 80 1500 2 0 {name=l82 sig_type=std_logic lab=HO}

@@ -49,3 +49,26 @@ startup_time row (startup bench, `signoff sim`, schematic, with every other bloc
 arrays of 8 fingers are back, so the release keeps its first-cut mismatch: 4 of 60 samples fall
 outside 0.8 to 1.15 V (worst 0.794 V, tt, 1 ms ramp). A larger array must come with less held
 current.
+
+## Larger stack nMOS at the same current
+The copy MNM and the stack nMOS MNA carry most of the spread, MNM because its error scales the
+copied current and so counts twice. Both are now single devices of W 6.72 um and L 1 um: the same
+W/L as the array of eight, so the same current, and four times its area, so half its threshold
+sigma. One device costs the simulator as much as the array did. The longer channel also moved
+the 10 us release down by 26 mV at ss, 0 C and the 1 ms release up by 18 mV at tt, which closes the
+gap between the ramps. MPB then went from L 3.4 to 3.9 um to centre both ramps in the window.
+
+The table below gives the release in 30 fixed-seed samples on the por bench (`signoff sim`,
+schematic) with these sizes.
+
+| corner | 10 us ramp | sigma | 1 ms ramp | sigma |
+|---|---|---|---|---|
+| tt, 27 C | 1.077 to 1.106 V | 6.5 mV | 0.828 to 0.870 V | 10.6 mV |
+| ss, 0 C | 1.113 to 1.132 V | 4.4 mV | 0.858 to 0.888 V | 7.7 mV |
+| ff, 70 C | 1.023 to 1.059 V | 8.2 mV | 0.809 to 0.863 V | 13.6 mV |
+
+Every sample is inside 0.8 to 1.15 V. The nominal margins are 26 mV under 1.15 V at ss, 0 C on the
+10 us ramp (about six sigma) and 43 mV over 0.8 V at ff, 70 C on the 1 ms ramp (about three sigma).
+While the reset is held the block draws 1.02 uA at 1.0 V, 1.74 uA at 1.2 V and 28.0 uA at 1.8 V
+(tt, a rail step, averaged 0.2 to 0.5 us), against 1.04, 1.63 and 25.8 uA with the arrays of eight
+on the same deck, so 0.11 uA more at 1.2 V instead of the 0.48 uA of the doubled arrays.
