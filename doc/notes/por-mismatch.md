@@ -69,6 +69,6 @@ schematic) with these sizes.
 
 Every sample is inside 0.8 to 1.15 V. The nominal margins are 26 mV under 1.15 V at ss, 0 C on the
 10 us ramp (about six sigma) and 43 mV over 0.8 V at ff, 70 C on the 1 ms ramp (about three sigma).
-While the reset is held the block draws 1.02 uA at 1.0 V, 1.74 uA at 1.2 V and 28.0 uA at 1.8 V
+While the reset is held the block draws 1.05 uA at 1.0 V, 1.74 uA at 1.2 V and 28.0 uA at 1.8 V
 (tt, a rail step, averaged 0.2 to 0.5 us), against 1.04, 1.63 and 25.8 uA with the arrays of eight
 on the same deck, so 0.11 uA more at 1.2 V instead of the 0.48 uA of the doubled arrays.
