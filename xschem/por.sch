@@ -25,24 +25,24 @@ C {lab_pin.sym} 600 300 2 0 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 330 0 0 {name=l7 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 300 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {stack pMOS, short L so X tracks a 10 us ramp} 690 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 300 0 0 {name=MNA L=1 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 270 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {stack nMOS, same L as MPA} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=0.5 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {stack nMOS, W/L of the old array at four times its area} 1210 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 300 0 0 {name=MNM L=1 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {stack copy 1:1, own instance} 1730 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {stack copy 1:1, own instance, its offset counts twice} 1730 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 300 0 0 {name=MPB L=3.9 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 330 0 0 {name=l19 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 2200 300 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {full-slope branch, L sets 0.81 V} 2250 280 0 0 0.2 0.2 {}
+T {full-slope branch, L centres both ramps in the window} 2250 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MPC L=0.5 W=0.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l21 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 80 600 2 0 {name=l22 sig_type=std_logic lab=X}
@@ -55,42 +55,24 @@ C {lab_pin.sym} 600 600 2 0 {name=l26 sig_type=std_logic lab=POR_N}
 C {lab_pin.sym} 640 630 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {HO low while switched off} 690 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 600 0 0 {name=MLP1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=P1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 600 0 0 {name=MLP L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 600 2 0 {name=l30 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 630 0 0 {name=l31 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1160 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {low-Vt stack, 2 x 20 um for 25 nA at 1.2 V} 1210 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 600 0 0 {name=MLP2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1640 600 2 0 {name=l34 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1680 630 0 0 {name=l35 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1680 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {low-Vt stack, second half} 1730 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 600 0 0 {name=MLN1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {low-Vt stack, one 20 um device so no inner node floats} 1210 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 600 0 0 {name=MLN L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 0 {name=l37 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2160 600 2 0 {name=l38 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 2200 630 0 0 {name=l39 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 2200 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {low-Vt stack} 2250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=MLN2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 870 0 0 {name=l41 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 80 900 2 0 {name=l42 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 120 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {low-Vt stack} 170 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 900 0 0 {name=MLM1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 900 0 0 {name=MLM L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 870 0 0 {name=l45 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 600 900 2 0 {name=l46 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 640 930 0 0 {name=l47 sig_type=std_logic lab=M1}
+C {lab_pin.sym} 640 930 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 900 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {stack copy 1:1} 690 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 900 0 0 {name=MLM2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 870 0 0 {name=l49 sig_type=std_logic lab=M1}
-C {lab_pin.sym} 1120 900 2 0 {name=l50 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1160 930 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 900 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {stack copy 1:1} 1210 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 900 0 0 {name=MLB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 0 {name=l53 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1640 900 2 0 {name=l54 sig_type=std_logic lab=VSS}
@@ -127,12 +109,12 @@ C {lab_pin.sym} 1640 1200 2 0 {name=l74 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1680 1230 0 0 {name=l75 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1680 1200 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {latch, minimum size} 1730 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1200 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 1200 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 1170 0 0 {name=l77 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2160 1200 2 0 {name=l78 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 2200 1230 0 0 {name=l79 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2200 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {latch, minimum size} 2250 1180 0 0 0.2 0.2 {}
+T {latch, low Vt holds QB against pMOS leakage at fs} 2250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1500 0 0 {name=MON2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1470 0 0 {name=l81 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 80 1500 2 0 {name=l82 sig_type=std_logic lab=HO}
@@ -145,12 +127,12 @@ C {lab_pin.sym} 600 1500 2 0 {name=l86 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 640 1530 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1500 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {sets only with D empty} 690 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1500 0 0 {name=MON3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1500 0 0 {name=MON3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1470 0 0 {name=l89 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1120 1500 2 0 {name=l90 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1160 1530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 1500 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {latch hold, minimum size} 1210 1480 0 0 0.2 0.2 {}
+T {latch hold, low Vt as MON1} 1210 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 1500 0 0 {name=MQP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1470 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1640 1500 2 0 {name=l94 sig_type=std_logic lab=QB}
