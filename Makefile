@@ -6,6 +6,7 @@ CELLS     := rect_array ring_osc ibias limiter envdet hcomp por
 SUBCELLS  := $(filter-out $(CELLS),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIG    := signoff/elard.toml
+MENDED    := signoff/elard_mended.toml
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell nproc)
 
@@ -50,6 +51,7 @@ test-measure: deps
 signoff: netlist
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+	signoff run $(MENDED) -j $(JOBS)
 	@start=$$(date +%s); signoff run $(CONFIG) -j $(JOBS); status=$$?; \
 	    echo "signoff run: $$(( $$(date +%s) - start )) s wall on $(JOBS) cores"; exit $$status
 
