@@ -47,8 +47,8 @@ ring_phase_gap  at least 0 ns              209 ns, fs_1v2           met
 bat_settle      at most 5 us               8.5 to 17.8 us,          missed
                                            worst ss_rc_low
 bias_start      at most 1 us, 1 us ramp    0.46 us, ss_cold_1v8     met
-por_release     0.8 to 1.15 V, 10 us ramp  1.213 V, ss_cold_1v8     missed
-por_reassert    0.3 to 0.7 V               0.746 V, fs_1v2          missed
+por_release     0.8 to 1.15 V, 10 us ramp  1.205 V, ss_cold_1v8     missed
+por_reassert    0.3 to 0.7 V               0.694 V, fs_1v2          mended
 cmp_hyst        at least 1 mV              7.0 mV, fs_1v2           met
 demod_fall      at most 0.5 us, -10.7 and  0.479 us, sf_1v2,        met
                 -3 dBm                     -3 dBm
@@ -93,15 +93,18 @@ command.
 3. Cases not mended
 ===================
 
-None of the failing cases is mended yet, so each stands in the project's
-pending list. The ring's clock leaves its 1.2 to 4.0 MHz row at three
+One failing case is mended: at fs on a 1.2 V rail the reset re-asserted at
+0.746 V, above its 0.7 V row, because pMOS leakage outgrew the latch's
+standard-Vt pull-downs. With low-Vt pull-downs it re-asserts at 0.694 V (10 us
+ramp) and 0.69 V (1 ms ramp), and ``signoff/elard_mended.toml`` holds that
+case in CI at its crossing. Each case below that is not mended stands in the
+project's pending list. The ring's clock leaves its 1.2 to 4.0 MHz row at three
 crossings. The decoder counters are sized for 1 to 6 MHz, so only the slow
 end (1.05 MHz at ss, 0 C on a 1.8 V rail) reaches past what the logic
 accepts. The batteries miss their 5 us at every crossing, as they do at the
-locked corners with this bias. The POR releases at 1.213 V at ss, 0 C when the
-rail ramps to 1.8 V in 10 us, because the faster ramp outruns its delay
-capacitor. At fs on a 1.2 V rail the reset re-asserts at 0.746 V, above its
-0.7 V row. The comparator's rising delay at 20 mV of overdrive is 387 ns at
+locked corners with this bias. The POR releases at 1.205 V at ss, 0 C when the
+rail ramps to 1.8 V in 10 us (1.213 V before the detector's single-device
+stacks), because the hold of at least 1 us adds 0.18 V at that slope. The comparator's rising delay at 20 mV of overdrive is 387 ns at
 sf, the slowest of the crossings, against 172 to 272 ns at the others.
 
 The demodulator meets both delays at both powers at every crossing, with no
