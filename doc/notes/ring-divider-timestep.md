@@ -13,4 +13,4 @@ transmission-gate flops would have worked at a finer step.
 ## Fix
 The ring bench now limits the step to 0.25 ns. At that step the counter runs through its four states
 at every corner tried, and PH1 and PH2 are separated by one CLK period (383 ns at 1.2 V, tt). The NAND
-flops were kept because a single-phase clock cannot race them.
+flops were kept because a single-phase clock cannot race them. They were later replaced by true single-phase clock flops, whose races are in the TSPC clock-edge note.
