@@ -277,10 +277,13 @@ listed below. A state that says open stands in the pending list.
    * - C4
      - End-stage devices exceed 1.95 V at a 1.95 V clamp.
      - serious
-     - Open. The limit bench now prints the largest voltage across any two
+     - Open. The limit bench prints the largest voltage across any two
        terminals of every 1.8 V MOSFET of the IP (vstress_max_v, from
-       ``measure/stress.tcl``); its row waits for a clamp run that settles.
-     - ``limit`` (pending key device_stress).
+       ``measure/stress.tcl``) and row device_stress holds it in CI. The
+       POR's floating stack nodes (up to 11.4 V) are gone with single-device
+       stacks; the worst pair is now the envelope detector's input follower,
+       2.11 V at ss_cold and 1.80 V at ff_hot.
+     - ``limit`` (device_stress, listed); design note on the input stress.
    * - C5
      - The pce bench reads the corner from the rail and leaves drift
        unbounded.
@@ -310,9 +313,12 @@ listed below. A state that says open stands in the pending list.
      - REF's leak device cut from 2 by 2 um to 0.7 by 2 um: 4.8 mV/us at
        ff, 70 C against 12.9 before, a 60 mV droop against a 148 mV margin.
        On the corrected system bench at tt the frame is then missed after
-       the delimiter (main_typ, 4 errors); the slower leak is the first
-       suspect, as in the note on the reference hold; open.
-     - ``system`` (main_typ, main_all); design note on the reference droop.
+       the delimiter (main_typ, 4 errors). A full-carrier run found the
+       cause: REF is captured at POR_N while the envelope still falls by
+       126 mV as the batteries charge; it waits on the bias-ready signal;
+       open.
+     - ``system`` (main_typ, main_all); design notes on the reference droop
+       and the envelope drift.
    * - C9
      - Comparator load mismatch swamps its hysteresis.
      - serious
@@ -324,9 +330,11 @@ listed below. A state that says open stands in the pending list.
    * - C10
      - POR release has no room for mismatch.
      - serious
-     - Detector arrays doubled: sigma 4.8 to 14.0 mV, every one of 30 samples
-       inside 0.8 to 1.15 V on both ramps. Three sigma fits at all but two
-       points (ss_cold, 10 us, and ff_hot, 1 ms); open.
+     - Detector stacks drawn as single devices of four times the area of the
+       first-cut arrays: all 60 samples at tt inside 0.8 to 1.15 V (0.828 to
+       1.106 V, sigma 6.5 mV on the 10 us ramp and 10.6 mV on the 1 ms ramp),
+       start-up at ss_cold unchanged (1.981 us). At ff_hot the 1 ms ramp
+       spreads 0.809 to 0.863 V over 30 samples, inside the window.
      - ``por`` (por_release_mismatch).
    * - C11
      - The clamp run ended before the pump settled.
@@ -339,8 +347,10 @@ listed below. A state that says open stands in the pending list.
      - CI at the edge of its time.
      - serious
      - Every deck records its ngspice user time and CI prints them; RF steps
-       recorded against 1/40 of the period; the whole preamble outside CI.
-       Still over the budget; open.
+       recorded against 1/40 of the period; the whole preamble outside CI;
+       the ring's divider and phases redrawn with 40 fewer MOSFETs and the
+       POR with 3 fewer (317 in the IP against 360). Still over the budget;
+       open.
      - ``make cputime``; design note on the RF step.
    * - C13
      - The clock leaves 1.2 to 4 MHz at the 0.8 V floor and at crossed
@@ -351,9 +361,10 @@ listed below. A state that says open stands in the pending list.
    * - C14
      - Batteries charge in 8.4 us against 5 us.
      - serious
-     - Open on the landed cells: 12.7 us at tt with the re-armed ibias,
-       against 8.4 us with the first-cut one, not yet explained; 5.08 us at
-       tt on the branch.
+     - Open on the landed cells: 12.7 us at tt. The batteries stand at 76
+       to 82% of their final values at 5 us, one 60% transfer for each PH2
+       at CLK/4, so the bias clock must run at CLK while they charge;
+       5.08 us at tt on the branch.
      - ``batstart`` (bat_settle).
 
 4. Review of revision 3
