@@ -52,7 +52,7 @@ stands in `signoff/pending` with its best figure.
 |---|---|---|---|---|
 | pce_m5dbm | >= 15% | 21.5% / 19.3% tt 860 / 960 MHz; 22.6% / 20.3% ss_cold; 18.5% / 17.2% ff_hot | pce, every corner (CI run) | met |
 | vout_sens | >= 1.2 V | 1.55 V tt; 1.68 V ss_cold; rail and batteries start preset near their settled values | pce (CI run); ff_hot not rerun | met where run |
-| startup_time | <= 2.0 us | 1.00 us tt; 1.98 us ss_cold; 1.23 us ff_hot | startup, every corner (CI run) | met |
+| startup_time | <= 2.0 us | 1.00 us tt; 1.969 us ss_cold (first whole CLK period by 1.960 us); 1.23 us ff_hot | startup, every corner (CI run; ss_cold rerun with the redrawn divider, signoff sim) | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner (CI run) | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner (CI run) | met |
 | lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot (drift over the last us 0.67 / 0.66 / 1.77 mV/us) | limit, every corner, 4 us (signoff sim) | met |
@@ -61,17 +61,19 @@ stands in `signoff/pending` with its best figure.
 | demod_fall | <= 0.5 us | 0.15 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (signoff sim) | met |
 | demod_rise | <= 0.5 us | 0.26 to 0.34 us | demod, every corner, both powers (signoff sim) | met |
 | demod_mismatch | 0 bits | 0 bit errors in 20 samples; worst delay 0.453 us (rise, -10.7 dBm, sample 9) | demod, tt, 10 samples at each power (signoff sim) | met |
-| por_release | 0.8 to 1.15 V | 0.82 to 1.13 V (1.13 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
-| por_reassert | 0.3 to 0.7 V | 0.59 to 0.64 V | por, every corner (signoff sim) | met |
-| por_release_mismatch | 0.8 to 1.15 V | 4 of 60 samples outside, worst 0.794 V (tt, 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | missed |
+| por_release | 0.8 to 1.15 V | 0.843 to 1.124 V (1.124 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
+| por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V | por, every corner (signoff sim) | met |
+| por_release_mismatch | 0.8 to 1.15 V | every one of 60 samples inside, 0.828 to 1.106 V (sigma 6.5 mV on the 10 us ramp, 10.6 mV on the 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | met |
 | iq_budget | <= 2.0 uA | 1.23 uA (ring 0.34, bias 0.09, demodulator 0.73, POR 0.07) | iq, tt, 1.2 V (signoff sim) | met |
-| main_typ | 0 errors | 4 frame errors: the delimiter's rising edge 0.547 us late, then 3 edges missing after data-0's fall; rail minimum 0.912 V, +195 mV back after the delimiter | system, tt (signoff sim) | missed on the corrected bench (0 errors on the first circuit's bench) |
+| main_typ | 0 errors | 4 frame errors: the delimiter's rising edge 0.547 us late, then 3 edges missing after data-0's fall; rail minimum 0.912 V, +195 mV back after the delimiter. Cause: REF is captured at POR_N while the envelope falls by 126 mV as the batteries charge | system, tt (signoff sim) | missed on the corrected bench (0 errors on the first circuit's bench) |
 | main_all | 0 errors | 4 at tt (as main_typ); ss_cold and ff_hot not run to the end on these cells | system | missed |
 | bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
 | cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
-| ring_fclk | 1.2 to 4 MHz | 1.41 to 3.25 MHz | ring, every corner (signoff sim) | met |
-| bat_settle | <= 5 us | 12.7 us tt (8.4 us with the first-cut ibias); 18.7 us ss_cold, 13.2 us ff_hot | batstart (signoff sim) | missed |
+| ring_fclk | 1.2 to 4 MHz | 1.97 MHz tt, 1.41 MHz ss_cold, 3.25 MHz ff_hot | ring, every corner (signoff sim) | met |
+| bat_settle | <= 5 us | 12.7 us tt (batteries at 76 to 82% of their final values at 5 us); 18.7 us ss_cold, 13.2 us ff_hot | batstart (signoff sim) | missed |
+| device_stress | <= 1.95 V | 2.11 V ss_cold, drain to gate of the envelope detector's input follower; 1.80 V ff_hot | limit, +5 dBm (signoff sim) | missed |
+| demod_errors | 0 bits | 0 at every corner, both powers | demod (signoff sim) | met |
 
 The system bench now starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
 and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
@@ -86,9 +88,10 @@ A both-way bias of revision 3 of the architecture is built on the branch `rectbi
 recorded in the design notes, but it is not landed: it has no PCE, start-up or frame figure yet.
 
 Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
-capacitor corners) are recorded in `doc/crossed_corners.rst`; the limiter, ibias and comparator hold
-there, while the ring's clock, the POR and the battery charge-up miss rows that stand in the pending
-list.
+capacitor corners) are recorded in `doc/crossed_corners.rst`. The limiter, ibias, comparator and
+demodulator hold there. The POR's re-assert at fs on a 1.2 V rail was mended and is held in CI by
+`signoff/elard_mended.toml`; the ring's clock, the POR's release at ss on a 1.8 V rail and the battery
+charge-up miss rows that stand in the pending list.
 
 The model, the logic, the flow and the drawn rectifier are not built yet; their rows stand in
 `signoff/pending`. CI prints the wall time of the sign-off run and the ngspice user time of every run.
