@@ -32,7 +32,10 @@ rectifier bias, ring and POR, the re-armed ibias and the comparator with the
 steered hysteresis current). The ring, battery and limiter
 runs were made before the re-armed ibias landed, on the first-cut ibias. The
 envelope detector's shortest bench is the whole-IP demod run, on the same
-cells as the other rows, with RDY still tied to POR_N.
+cells as the other rows, with RDY still tied to POR_N. The POR rows were run
+again on the POR with single-device detector stacks and low-Vt latch
+pull-downs. The ring's divider and phases were redrawn after these runs; its
+oscillator and clock buffer, which set the frequencies below, were not.
 
 ==============  =========================  =======================  ===========
 Row             Limit                      Worst figure             State
