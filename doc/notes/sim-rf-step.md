@@ -76,3 +76,11 @@ At a 1/7 maximum the truncation-error control already takes steps shorter than
 changes the count. Two iterations a point is the least that ngspice takes, and
 the device load is 78% of the time, so the cost of a microsecond of carrier
 follows the number of MOSFETs.
+
+The ring's divider and phase logic were then redrawn with true single-phase
+clock flops and static NOR phases (109 MOSFETs to 69), and the POR's detector
+stacks became single devices (39 to 36), so the IP holds 317 MOSFETs against
+360. The yardstick on these cells gave 21.539% in 717 s of user time, with
+three other whole-IP runs sharing the machine (`signoff sim`, pce, tt, -5 dBm,
+860 MHz, 20 kOhm); the same load makes the comparison with the 690 s above
+uncertain by more than the 12% that the device count predicts.
