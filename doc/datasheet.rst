@@ -69,21 +69,23 @@ Parameter                      Limit         Schematic figure
 PCE, -5 dBm, 20 kOhm           >= 15%        17.2 to 22.6% over corners
 Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.55 V (tt), 1.68 V (ss_cold)
                                              from preset batteries
-Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 1.98 us
+Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 1.97 us
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
 Limiter phase margin           >= 45 deg     86 deg worst
 Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
                                              -3 dBm)
-POR release                    0.8-1.15 V    0.82 to 1.13 V
-POR re-assert                  0.3-0.7 V     0.59 to 0.64 V
+POR release                    0.8-1.15 V    0.84 to 1.12 V
+POR re-assert                  0.3-0.7 V     0.56 to 0.66 V
 Comparator hysteresis          > 0           7.1 to 14.8 mV, 30 samples
-Blocks' current, 1.2 V, tt     <= 2.0 uA     1.23 uA
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.16 uA
 =============================  ============  ==================================
 
 The output figure comes from the pce bench, whose rail and batteries start
 preset near their settled values. In the system bench, which starts from a
 1.2 V rail with every battery empty, the rail comes back after the delimiter
-at tt (0.912 V lowest), but DOUT misses three edges of the frame there, and on
+at tt (0.912 V lowest), but DOUT misses three edges of the frame there,
+because REF is captured while the carrier's envelope still falls as the
+batteries charge, and on
 the first circuit's bench the rectifier's follower bias lost the rail at
 ss_cold and ff_hot. These are open faults of the design (main_typ, main_all,
 rail_low_state and rect_bias in the pending list).
