@@ -17,7 +17,8 @@ Cload  vdd   0    20p
 
 * settled start
 * Rail and batteries start near their settled values, so the run only
-* has to trim the last few percent (2 us bias-clock period, 6 us of RF).
+* has to trim the last few percent (2.8 us bias-clock period at ss, 0 C,
+* 7 us of RF, so that a whole period follows 1 us at every corner).
 * Flying caps start as PH1 leaves them. The followers can only push the
 * flying caps one way, so a battery started high drains at 5 nA.
 * The batteries start at the corner's replica voltages. The deck knows the
@@ -55,7 +56,7 @@ Cload  vdd   0    20p
 
 * KLU: the sparse solver stalls on the deep n-well diodes' internal nodes.
 .options klu
-.tran 25p 6u 0 {rf_step}
+.tran 25p 7u 0 {rf_step}
 
 .control
 set num_threads=1
@@ -85,20 +86,20 @@ let bp5 = v(xdut.xrect.n5) - v(xdut.xrect.x5.pg)
 let bp6 = v(vdd) - v(xdut.xrect.x6.pg)
 let repn = v(xdut.xrect.xbias.vrn)
 let repp = v(vdd) - v(xdut.xrect.xbias.vrp)
-meas tran vb_n1_v  avg bn1  from=5.6u to=6u
-meas tran vb_n2_v  avg bn2  from=5.6u to=6u
-meas tran vb_n3_v  avg bn3  from=5.6u to=6u
-meas tran vb_n4_v  avg bn4  from=5.6u to=6u
-meas tran vb_n5_v  avg bn5  from=5.6u to=6u
-meas tran vb_n6_v  avg bn6  from=5.6u to=6u
-meas tran vb_p1_v  avg bp1  from=5.6u to=6u
-meas tran vb_p2_v  avg bp2  from=5.6u to=6u
-meas tran vb_p3_v  avg bp3  from=5.6u to=6u
-meas tran vb_p4_v  avg bp4  from=5.6u to=6u
-meas tran vb_p5_v  avg bp5  from=5.6u to=6u
-meas tran vb_p6_v  avg bp6  from=5.6u to=6u
-meas tran vrep_n_v avg repn from=5.6u to=6u
-meas tran vrep_p_v avg repp from=5.6u to=6u
+meas tran vb_n1_v  avg bn1  from=6.6u to=7u
+meas tran vb_n2_v  avg bn2  from=6.6u to=7u
+meas tran vb_n3_v  avg bn3  from=6.6u to=7u
+meas tran vb_n4_v  avg bn4  from=6.6u to=7u
+meas tran vb_n5_v  avg bn5  from=6.6u to=7u
+meas tran vb_n6_v  avg bn6  from=6.6u to=7u
+meas tran vb_p1_v  avg bp1  from=6.6u to=7u
+meas tran vb_p2_v  avg bp2  from=6.6u to=7u
+meas tran vb_p3_v  avg bp3  from=6.6u to=7u
+meas tran vb_p4_v  avg bp4  from=6.6u to=7u
+meas tran vb_p5_v  avg bp5  from=6.6u to=7u
+meas tran vb_p6_v  avg bp6  from=6.6u to=7u
+meas tran vrep_n_v avg repn from=6.6u to=7u
+meas tran vrep_p_v avg repp from=6.6u to=7u
 
 * ngspice user time of this run
 shell sh $ROOT/tools/ngspice_cpu.sh
