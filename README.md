@@ -40,9 +40,8 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 ## 2. Results
 
 Figures below come from runs of the named bench on the schematics (no block is drawn yet), on the cells
-as they are now. The pce, startup, biasstart, limleak and limloop figures are from a run of `.ci/run` in
-a clean clone, stopped before its end to make way for the runs that CI needed more; the other figures are
-from `signoff sim` runs of the same benches, named in the table. The corners are tt (1.5 V, 27 C),
+as they are now. Those marked CI run are from one run of `.ci/run` in a clean clone of this state; the
+other figures are from `signoff sim` runs of the same benches, named in the table. The corners are tt (1.5 V, 27 C),
 ss_cold (ss, 1.2 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are
 those of the specification's locked limits and of the project's own rows in `signoff/elard.toml`. Only a
 SIGNOFF PASS of `signoff run` signs the design off, and this design is not signed off: every unmet row
@@ -50,17 +49,17 @@ stands in `signoff/pending` with its best figure.
 
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
-| pce_m5dbm | >= 15% | 21.5% / 19.3% tt 860 / 960 MHz; 22.6% / 20.3% ss_cold; 18.5% / 17.2% ff_hot | pce, every corner (CI run) | met |
-| vout_sens | >= 1.2 V | 1.55 V tt; 1.68 V ss_cold; rail and batteries start preset near their settled values | pce (CI run); ff_hot not rerun | met where run |
-| startup_time | <= 2.0 us | 1.00 us tt; 1.969 us ss_cold (first whole CLK period by 1.960 us); 1.23 us ff_hot | startup, every corner (CI run; ss_cold rerun with the redrawn divider, signoff sim) | met |
+| pce_m5dbm | >= 15% | 21.5% / 19.3% tt 860 / 960 MHz; 22.5% / 20.3% ss_cold; 18.4% / 17.2% ff_hot | pce, every corner, 7 us (CI run) | met |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot; rail and batteries start preset near their settled values | pce (CI run) | met |
+| startup_time | <= 2.0 us | 0.95 us tt; 1.969 us ss_cold (first whole CLK period by 1.960 us); 1.33 us ff_hot | startup, every corner (CI run) | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner (CI run) | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner (CI run) | met |
-| lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot (drift over the last us 0.67 / 0.66 / 1.77 mV/us) | limit, every corner, 4 us (signoff sim) | met |
+| lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot | limit, every corner, 4 us (CI run) | met |
 | lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner (CI run) | met |
 | lim_pm | >= 45 deg | 86.1 deg worst (ss_cold, 10 uA) | limloop, every corner (CI run) | met |
-| demod_fall | <= 0.5 us | 0.15 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (signoff sim) | met |
-| demod_rise | <= 0.5 us | 0.26 to 0.34 us | demod, every corner, both powers (signoff sim) | met |
-| demod_mismatch | 0 bits | 0 bit errors in 20 samples; worst delay 0.453 us (rise, -10.7 dBm, sample 9) | demod, tt, 10 samples at each power (signoff sim) | met |
+| demod_fall | <= 0.5 us | 0.17 to 0.47 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (CI run) | met |
+| demod_rise | <= 0.5 us | 0.24 to 0.31 us | demod, every corner, both powers (CI run) | met |
+| demod_mismatch | 0 bits | 1 bit error in 20 samples: sample 1 at -10.7 dBm answers the rising edge in 0.513 us; the other 19 within 0.22 to 0.48 us | demod, tt, 10 samples at each power (CI run) | missed |
 | por_release | 0.8 to 1.15 V | 0.843 to 1.124 V (1.124 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
 | por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V | por, every corner (signoff sim) | met |
 | por_release_mismatch | 0.8 to 1.15 V | every one of 60 samples inside, 0.828 to 1.106 V (sigma 6.5 mV on the 10 us ramp, 10.6 mV on the 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | met |
@@ -72,8 +71,8 @@ stands in `signoff/pending` with its best figure.
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
 | ring_fclk | 1.2 to 4 MHz | 1.97 MHz tt, 1.41 MHz ss_cold, 3.25 MHz ff_hot | ring, every corner (signoff sim) | met |
 | bat_settle | <= 5 us | 12.7 us tt (batteries at 76 to 82% of their final values at 5 us); 18.7 us ss_cold, 13.2 us ff_hot | batstart (signoff sim) | missed |
-| device_stress | <= 1.95 V | 2.11 V ss_cold, drain to gate of the envelope detector's input follower; 1.80 V ff_hot | limit, +5 dBm (signoff sim) | missed |
-| demod_errors | 0 bits | 0 at every corner, both powers | demod (signoff sim) | met |
+| device_stress | <= 1.95 V | 2.02 V tt, 2.18 V ss_cold, 1.84 V ff_hot, drain to gate of the envelope detector's input follower | limit, +5 dBm (CI run) | missed |
+| demod_errors | 0 bits | 0 at every corner, both powers | demod (CI run) | met |
 
 The system bench now starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
 and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
