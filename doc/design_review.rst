@@ -299,8 +299,11 @@ listed below. A state that says open stands in the pending list.
      - Any delay over 0.5 us is an error, DOUT edges count from REF's release
        to 1 us after the pulse (2 us asked; CI's time, pending key
        demod_window), every time comes from the deck's parameters, and the
-       pulse comes after the release.
-     - ``demod`` (demod_fall, demod_rise, demod_mismatch).
+       pulse comes after the release. On the draw of the redrawn ring and
+       POR one of 20 mismatch samples answers a rising edge in 0.513 us
+       (demod_mismatch, listed), and the nominal runs at every corner are
+       held to 0 errors (demod_errors).
+     - ``demod`` (demod_fall, demod_rise, demod_mismatch, demod_errors).
    * - C7
      - The frame count missed clock stalls and early DOUT errors.
      - serious
