@@ -70,7 +70,7 @@ stands in `signoff/pending` with its best figure.
 | cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
 | ring_fclk | 1.2 to 4 MHz | 1.97 MHz tt, 1.41 MHz ss_cold, 3.25 MHz ff_hot | ring, every corner (signoff sim) | met |
-| bat_settle | <= 5 us | 12.7 us tt (batteries at 76 to 82% of their final values at 5 us); 18.7 us ss_cold, 13.2 us ff_hot | batstart (signoff sim) | missed |
+| bat_settle | <= 5 us | 8.70 us tt with the redrawn divider (CI run); 12.7 us tt, 18.7 us ss_cold, 13.2 us ff_hot with the earlier divider (signoff sim) | batstart | missed |
 | device_stress | <= 1.95 V | 2.02 V tt, 2.18 V ss_cold, 1.84 V ff_hot, drain to gate of the envelope detector's input follower | limit, +5 dBm (CI run) | missed |
 | demod_errors | 0 bits | 0 at every corner, both powers | demod (CI run) | met |
 

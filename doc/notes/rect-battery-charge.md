@@ -50,3 +50,7 @@ flying capacitor (600 fF against 400 fF for the nMOS battery), and the bias cloc
 tt on a 1.5 V rail, so three transfers take 6 us. A 5 us charge-up needs the bias clock at CLK while
 the batteries charge, as revision 3 of the architecture allows, and that is the ready-signal work of
 the both-way bias.
+
+With the ring's divider redrawn (TSPC flops, static NOR phases) the batstart bench in a clean-clone CI
+run gave 8.70 us at tt. The bias clock's rate is unchanged, so the gain comes from the phases' start
+state and edges; the bus and battery record above was not repeated on the redrawn divider.
