@@ -65,7 +65,7 @@ stands in `signoff/pending` with its best figure.
 | por_release_mismatch | 0.8 to 1.15 V | every one of 60 samples inside, 0.828 to 1.106 V (sigma 6.5 mV on the 10 us ramp, 10.6 mV on the 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | met |
 | iq_budget | <= 2.0 uA | 1.16 uA (ring 0.24, bias 0.09, demodulator 0.73, POR 0.09) | iq, tt, 1.2 V (signoff sim) | met |
 | main_typ | 0 errors | 4 frame errors: the delimiter's rising edge 0.547 us late, then 3 edges missing after data-0's fall; rail minimum 0.912 V, +195 mV back after the delimiter. Cause: REF is captured at POR_N while the envelope falls by 126 mV as the batteries charge | system, tt (signoff sim) | missed on the corrected bench (0 errors on the first circuit's bench) |
-| main_all | 0 errors | 4 at tt (as main_typ); ss_cold and ff_hot not run to the end on these cells | system | missed |
+| main_all | 0 errors | 4 at tt, 1 at ss_cold (rail minimum 0.787 V), 8 at ff_hot | system, every corner (CI run) | missed |
 | bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
 | cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
