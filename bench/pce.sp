@@ -56,7 +56,11 @@ Cload  vdd   0    20p
 
 * KLU: the sparse solver stalls on the deep n-well diodes' internal nodes.
 .options klu
-.tran 25p 7u 0 {rf_step}
+.param tstop = 7u
+.param tbat  = {tstop - 0.4u}
+.csparam tstop = {tstop}
+.csparam tbat  = {tbat}
+.tran 25p {tstop} 0 {rf_step}
 
 .control
 set num_threads=1
@@ -86,20 +90,20 @@ let bp5 = v(xdut.xrect.n5) - v(xdut.xrect.x5.pg)
 let bp6 = v(vdd) - v(xdut.xrect.x6.pg)
 let repn = v(xdut.xrect.xbias.vrn)
 let repp = v(vdd) - v(xdut.xrect.xbias.vrp)
-meas tran vb_n1_v  avg bn1  from=6.6u to=7u
-meas tran vb_n2_v  avg bn2  from=6.6u to=7u
-meas tran vb_n3_v  avg bn3  from=6.6u to=7u
-meas tran vb_n4_v  avg bn4  from=6.6u to=7u
-meas tran vb_n5_v  avg bn5  from=6.6u to=7u
-meas tran vb_n6_v  avg bn6  from=6.6u to=7u
-meas tran vb_p1_v  avg bp1  from=6.6u to=7u
-meas tran vb_p2_v  avg bp2  from=6.6u to=7u
-meas tran vb_p3_v  avg bp3  from=6.6u to=7u
-meas tran vb_p4_v  avg bp4  from=6.6u to=7u
-meas tran vb_p5_v  avg bp5  from=6.6u to=7u
-meas tran vb_p6_v  avg bp6  from=6.6u to=7u
-meas tran vrep_n_v avg repn from=6.6u to=7u
-meas tran vrep_p_v avg repp from=6.6u to=7u
+meas tran vb_n1_v  avg bn1  from=$&tbat to=$&tstop
+meas tran vb_n2_v  avg bn2  from=$&tbat to=$&tstop
+meas tran vb_n3_v  avg bn3  from=$&tbat to=$&tstop
+meas tran vb_n4_v  avg bn4  from=$&tbat to=$&tstop
+meas tran vb_n5_v  avg bn5  from=$&tbat to=$&tstop
+meas tran vb_n6_v  avg bn6  from=$&tbat to=$&tstop
+meas tran vb_p1_v  avg bp1  from=$&tbat to=$&tstop
+meas tran vb_p2_v  avg bp2  from=$&tbat to=$&tstop
+meas tran vb_p3_v  avg bp3  from=$&tbat to=$&tstop
+meas tran vb_p4_v  avg bp4  from=$&tbat to=$&tstop
+meas tran vb_p5_v  avg bp5  from=$&tbat to=$&tstop
+meas tran vb_p6_v  avg bp6  from=$&tbat to=$&tstop
+meas tran vrep_n_v avg repn from=$&tbat to=$&tstop
+meas tran vrep_p_v avg repp from=$&tbat to=$&tstop
 
 * ngspice user time of this run
 shell sh $ROOT/tools/ngspice_cpu.sh

@@ -9,7 +9,9 @@ ring_osc.sch  starved ring, divide-by-4, two phases
 ------------------------------------------------------------} 0 -330 0 0 0.4 0.4 {}
 T {Starvers are narrow so that their drain charge does not dump into the ring node.} 0 -200 0 0 0.25 0.25 {}
 T {Clock buffer stages are starved: ring edges are slow, and a plain inverter would conduct through.} 0 -180 0 0 0.25 0.25 {}
-T {Johnson counter of two flops: all four states are legal, so no reset is needed.} 0 -160 0 0 0.25 0.25 {}
+T {Ripple divider of two TSPC toggle flops: A toggles on CLK, B on the rise of A. All four states are legal, so no reset is needed.} 0 -160 0 0 0.25 0.25 {}
+T {TSPC flops race on slow clock edges: the long P2 keeps X still while the clock rises, the long P3 precharges Y slowly while it falls.} 0 -80 0 0 0.25 0.25 {}
+T {PH1 and PH2 are decoded only while A is low, when B has settled. Each is high for one CLK period, with one period between them.} 0 -60 0 0 0.25 0.25 {}
 T {MC0 and MC1 tilt a0 up and a1 down while the rail rises unbiased, so the ring starts at full swing} 0 -140 0 0 0.25 0.25 {}
 T {as soon as IB flows, instead of growing out of its balanced mid-rail state.} 0 -120 0 0 0.25 0.25 {}
 T {MNB3 is long so that b3 sits high and CLK rests at VSS while the starved stages still float.} 0 -100 0 0 0.25 0.25 {}
