@@ -57,12 +57,12 @@ C {lab_pin.sym} 600 600 2 0 {name=l26 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 640 630 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {follower sink, 160 nA} 690 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 600 0 0 {name=MS2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 600 0 0 {name=MS2 L=1 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 570 0 0 {name=l29 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 1120 600 2 0 {name=l30 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1160 630 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 600 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {offset follower sink, 100 nA} 1210 580 0 0 0.2 0.2 {}
+T {offset follower sink, 150 nA: 4.7x the density of M1, for rise margin under mismatch} 1210 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 600 0 0 {name=MVB1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l33 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1640 600 2 0 {name=l34 sig_type=std_logic lab=VB}
@@ -130,17 +130,17 @@ C {lab_pin.sym} 2180 1170 0 0 {name=l73 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 2180 1230 0 0 {name=l74 sig_type=std_logic lab=G}
 T {80 fF coupling, RF load about 15 fF} 2250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1500 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 1470 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 1470 0 0 {name=l75 sig_type=std_logic lab=DF}
 C {lab_pin.sym} 80 1500 2 0 {name=l76 sig_type=std_logic lab=G}
 C {lab_pin.sym} 120 1530 0 0 {name=l77 sig_type=std_logic lab=ENV}
 C {lab_pin.sym} 120 1500 0 0 {name=l78 sig_type=std_logic lab=ENV}
 T {envelope follower, own well: no body effect} 170 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 1500 0 0 {name=M2 L=0.5 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 1470 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 1470 0 0 {name=l79 sig_type=std_logic lab=DF}
 C {lab_pin.sym} 600 1500 2 0 {name=l80 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 640 1530 0 0 {name=l81 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 640 1500 0 0 {name=l82 sig_type=std_logic lab=E2}
-T {offset follower, 3x density at the same L as M1: about 44 mV at 27 C} 690 1480 0 0 0.2 0.2 {}
+T {offset follower, 4.7x density at the same L as M1: about 62 mV at 27 C} 690 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1140 1500 0 0 {name=RG3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 1470 0 0 {name=l83 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 1140 1530 0 0 {name=l84 sig_type=std_logic lab=G2}
@@ -154,10 +154,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1500 0 0 {name=CG2 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2180 1470 0 0 {name=l88 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 2180 1530 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {4.5 fF: less coupling than at G, so the offset grows by about 13% of the envelope} 2250 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1800 0 0 {name=CENV model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1800 0 0 {name=CENV model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1770 0 0 {name=l90 sig_type=std_logic lab=ENV}
 C {lab_pin.sym} 100 1830 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {200 fF, fall slew 0.8 V/us} 170 1780 0 0 0.2 0.2 {}
+T {150 fF, fall slew 1.1 V/us} 170 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1800 0 0 {name=CE2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l92 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 620 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
@@ -258,3 +258,31 @@ C {lab_pin.sym} 1640 2700 2 0 {name=l153 sig_type=std_logic lab=RDYB}
 C {lab_pin.sym} 1680 2730 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 2700 0 0 {name=l155 sig_type=std_logic lab=VSS}
 T {delay reset until bias ready, beside MDR: bypass holds while POR_N or RDY is low} 1730 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 620 3000 0 0 {name=MC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 640 2970 0 0 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 3000 2 0 {name=l163 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 640 3030 0 0 {name=l164 sig_type=std_logic lab=DF}
+C {lab_pin.sym} 640 3000 0 0 {name=l165 sig_type=std_logic lab=VSS}
+T {follower drain cascode, 3.3 V native: DF sits near VC, about 0.25 V above it at ff 70 C} 690 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 3000 0 0 {name=MPC L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 2970 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 3000 2 0 {name=l167 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1160 3030 0 0 {name=l168 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1160 3000 0 0 {name=l169 sig_type=std_logic lab=VDD}
+T {clamp feed, 20 nA: pulls VC to the rail until the clamp conducts} 1210 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 3000 0 0 {name=MK2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 2970 0 0 {name=l170 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1640 3000 2 0 {name=l171 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1680 3030 0 0 {name=l172 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 1680 3000 0 0 {name=l173 sig_type=std_logic lab=VSS}
+T {clamp, two thick-oxide diodes: VC at most 1.56 V ss 0 C, 1.07 V ff 70 C} 1730 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 3000 0 0 {name=MK1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2200 2970 0 0 {name=l174 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 2160 3000 2 0 {name=l175 sig_type=std_logic lab=VK}
+C {lab_pin.sym} 2200 3030 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 3000 0 0 {name=l177 sig_type=std_logic lab=VSS}
+T {clamp} 2250 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3000 0 0 {name=CDF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 0 {name=l178 sig_type=std_logic lab=DF}
+C {lab_pin.sym} 100 3030 0 0 {name=l179 sig_type=std_logic lab=VSS}
+T {100 fF: the followers draw only near carrier peaks} 170 2980 0 0 0.2 0.2 {}

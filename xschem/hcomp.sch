@@ -34,12 +34,12 @@ C {lab_pin.sym} 1120 300 2 0 {name=l10 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1160 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {tail diode, small gate area: settles within 1 us} 1210 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 300 0 0 {name=MT L=1 W=3.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 300 0 0 {name=MT L=1 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1640 300 2 0 {name=l14 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1680 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {tail, 6.9x of MNT: 138 nA} 1730 280 0 0 0.2 0.2 {}
+T {tail, 10.4x of MNT: 207 nA, for a faster answer at small overdrive} 1730 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 300 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l17 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2160 300 2 0 {name=l18 sig_type=std_logic lab=INP}
@@ -100,19 +100,19 @@ C {lab_pin.sym} 1640 900 2 0 {name=l54 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1680 930 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {mirror output} 1730 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 900 0 0 {name=MHA L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 900 0 0 {name=MHA L=3.33 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 870 0 0 {name=l57 sig_type=std_logic lab=HA}
 C {lab_pin.sym} 2160 900 2 0 {name=l58 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2200 930 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {hysteresis sink, 0.17 of MNT: 3.4 nA} 2250 880 0 0 0.2 0.2 {}
+T {hysteresis sink, 0.25 of MNT: 5.0 nA, scaled with the tail} 2250 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 0 {name=l61 sig_type=std_logic lab=A}
 C {lab_pin.sym} 80 1200 2 0 {name=l62 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 120 1230 0 0 {name=l63 sig_type=std_logic lab=HA}
 C {lab_pin.sym} 120 1200 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {adds to side A while OUT is high} 170 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=MHB L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=MHB L=3.33 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 0 {name=l65 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 600 1200 2 0 {name=l66 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 640 1230 0 0 {name=l67 sig_type=std_logic lab=VSS}

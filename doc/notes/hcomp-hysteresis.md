@@ -62,3 +62,12 @@ Below about 0.45 V of common mode the tail leaves saturation at ss, 0 C, 1.2 V (
 current falls. The first cut was starved there too (4.8 us of delay at 0.3 V, ss, 0 C). envdet keeps its
 output at 0.32 to 0.43 V with the carrier off and higher with it on, so the trip rows are held at 0.45
 and 0.6 V.
+
+## Later change
+The tail and the steered copies were scaled by 1.5 together (MT 207 nA, MHA and MHB 5.0 nA), so the
+hysteresis and both trip points stay where they were and the comparator answers sooner at small
+overdrive (the note on the rise delay under mismatch). On the trip bench at tt (`signoff sim`, 1.5 V
+rail unless stated) the delay at 20 mV of overdrive is 156 / 168 ns at a 0.45 V common mode and 144 /
+154 ns at 0.6 V, the trip points are 3.7 / -4.4 mV and 3.3 / -4.0 mV, and the comparator draws 292 and
+311 nA. In 30 samples on a 1.2 V rail the hysteresis runs from 6.4 to 13.6 mV, and the rising trip
+point has a sigma of 6.9 mV.
