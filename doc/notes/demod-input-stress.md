@@ -12,6 +12,16 @@ XM1's gate follows the carrier through its coupling capacitor, and its drain sit
 drain stays at the clamped rail.
 
 ## Fix
-Not made yet. The row device_stress runs in CI and stands in the pending list with this figure. A
-smaller coupling ratio at the gate, or a cascode on the drain, would keep the pair under 1.95 V; either
-moves the detector's step at sensitivity, which the demod rows must then confirm.
+M1 and M2 now draw from DF, the source of a 3.3 V native cascode MC whose gate VC follows the rail up
+to the level of a two-diode thick-oxide clamp (the note on the cascode headroom). On a 1.95 V rail with
+a 1.15 V carrier forced at the RF pin (stand-alone deck of ibias, por and demod), M1's drain-gate
+pair reads 1.71 V at ss, 0 C (DF at most 1.60 V) and 1.72 V at ff, 70 C (DF at most 1.45 V), and M2's
+1.62 and 1.67 V. On a 1.2 V rail VC follows the rail, so the demodulator keeps its headroom at ss, 0 C.
+The same deck reads 2.02 to 2.03 V across drain and source of the release-delay mirror MPD, for a few
+nanoseconds when POR_N rises: the reset and ready inverters kick DLY about 70 mV below VSS. The deck
+releases the reset with the rail already at 1.95 V, which the POR does not do, and this was not mended.
+
+The limit bench at ss_cold (`signoff sim`, schematic) now names the ring oscillator's XMF1N2 drain-gate
+pair as the worst, at 2.165 V with the rail clamped at 1.862 V, so device_stress is still missed on a
+device outside the demodulator. The bench prints only the worst pair, so M1's pair in that run is known
+only to be lower.
