@@ -126,3 +126,16 @@ ENV to REF offset at CW is 32 mV at -10.7 dBm and 41 mV at -3 dBm, below the
 43 to 49 mV of hysteresis plus five sigma of comparator offset that the
 design review asks for. That is the small offset of the pending list at
 ff_hot, and it waits on RDY as well.
+
+The demod figures above were made on the envelope detector before its
+followers were given a native cascode, a smaller ENV capacitance and a larger
+offset current, and before the comparator's tail and hysteresis currents were
+scaled by 1.5. They were not rerun on the cascoded detector. At the locked
+corners that change lowered the slowest fall from 0.473 to 0.395 us and raised
+the offset at ff_hot, -3 dBm from 19 to 54 mV (CI run).
+
+Six further attempts on the POR's release at ss, 0 C on a 1.8 V rail are
+recorded in the design note on the crossed release. A hold timer started by
+the detector brought the release to 1.020 V with every POR release in range,
+but it draws its charge while the rail rises and pushed the start-up at
+ss_cold to 2.110 us, so it was not taken.

@@ -66,29 +66,28 @@ results table, which names the bench and corner of each.
 =============================  ============  ==================================
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
-PCE, -5 dBm, 20 kOhm           >= 15%        17.2 to 22.6% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.55 V (tt), 1.68 V (ss_cold)
+PCE, -5 dBm, 20 kOhm           >= 15%        17.1 to 22.4% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.54 V (tt), 1.34 V (ff_hot)
                                              from preset batteries
-Start-up to 1.0 V on 2 pF      <= 2.0 us     1.00 to 1.97 us
+Start-up to 1.0 V on 2 pF      <= 2.0 us     0.96 to 1.98 us
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
 Limiter phase margin           >= 45 deg     86 deg worst
 Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
                                              -3 dBm)
 POR release                    0.8-1.15 V    0.84 to 1.12 V
 POR re-assert                  0.3-0.7 V     0.56 to 0.66 V
-Comparator hysteresis          > 0           7.1 to 14.8 mV, 30 samples
-Blocks' current, 1.2 V, tt     <= 2.0 uA     1.16 uA
+Comparator hysteresis          > 0           6.4 to 13.6 mV, 30 samples
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.41 uA
 =============================  ============  ==================================
 
 The output figure comes from the pce bench, whose rail and batteries start
 preset near their settled values. In the system bench, which starts from a
-1.2 V rail with every battery empty, the rail comes back after the delimiter
-at tt (0.912 V lowest), but DOUT misses three edges of the frame there,
-because REF is captured while the carrier's envelope still falls as the
-batteries charge, and on
-the first circuit's bench the rectifier's follower bias lost the rail at
-ss_cold and ff_hot. These are open faults of the design (main_typ, main_all,
-rail_low_state and rect_bias in the pending list).
+1.2 V rail with every battery empty, the frame is received with no error at
+tt and ff_hot (0.908 and 0.919 V lowest). At ss_cold the rectifier's follower
+bias does not bring the rail back after the delimiter (0.764 V lowest), and
+DOUT misses the edge that closes RTcal. This is an open fault of the design
+(main_all, rail_low_state and rect_bias in the pending list). The figures
+are from one CI run of this release.
 
 The plot doc/img/system_tt.png is from the system bench of the first circuit
 (rail from 1.2 V with every other node at zero, 41.5 us), before the physical

@@ -281,8 +281,9 @@ listed below. A state that says open stands in the pending list.
        terminals of every 1.8 V MOSFET of the IP (vstress_max_v, from
        ``measure/stress.tcl``) and row device_stress holds it in CI. The
        POR's floating stack nodes (up to 11.4 V) are gone with single-device
-       stacks; the worst pair is now the envelope detector's input follower,
-       2.11 V at ss_cold and 1.80 V at ff_hot.
+       stacks, and the envelope detector's followers draw from a native
+       cascode with a clamped gate. The worst pair is now the ring
+       oscillator's XMF1N2, 2.02 V at tt and 2.16 V at ss_cold (CI run).
      - ``limit`` (device_stress, listed); design note on the input stress.
    * - C5
      - The pce bench reads the corner from the rail and leaves drift
@@ -299,10 +300,10 @@ listed below. A state that says open stands in the pending list.
      - Any delay over 0.5 us is an error, DOUT edges count from REF's release
        to 1 us after the pulse (2 us asked; CI's time, pending key
        demod_window), every time comes from the deck's parameters, and the
-       pulse comes after the release. On the draw of the redrawn ring and
-       POR one of 20 mismatch samples answers a rising edge in 0.513 us
-       (demod_mismatch, listed), and the nominal runs at every corner are
-       held to 0 errors (demod_errors).
+       pulse comes after the release. With the faster comparator and the
+       smaller ENV capacitance every one of 20 mismatch samples has 0 errors,
+       the slowest rise 0.378 us (CI run), and the nominal runs at every
+       corner are held to 0 errors (demod_errors).
      - ``demod`` (demod_fall, demod_rise, demod_mismatch, demod_errors).
    * - C7
      - The frame count missed clock stalls and early DOUT errors.
@@ -318,17 +319,19 @@ listed below. A state that says open stands in the pending list.
        On the corrected system bench at tt the frame is then missed after
        the delimiter (main_typ, 4 errors). A full-carrier run found the
        cause: REF is captured at POR_N while the envelope still falls by
-       126 mV as the batteries charge; it waits on the bias-ready signal;
-       open.
+       126 mV as the batteries charge. With the cascoded detector's larger
+       ENV - REF offset the frame is received at tt and ff_hot (CI run); the
+       bias-ready signal is still open.
      - ``system`` (main_typ, main_all); design notes on the reference droop
        and the envelope drift.
    * - C9
      - Comparator load mismatch swamps its hysteresis.
      - serious
      - Hysteresis from a small current that the output steers into the
-       winning side: 7.1 to 14.8 mV over 30 samples at tt, with the delay
-       no slower. The ENV - REF offset at CW is 19 mV at ff, 70 C and -3 dBm
-       while REF's release waits on POR_N alone; open.
+       winning side: 6.4 to 13.6 mV over 30 samples at tt (CI run). The
+       ENV - REF offset at CW is 54 mV at ff, 70 C and -3 dBm (CI run), above
+       the hysteresis plus five sigma of offset; REF's release still waits
+       on POR_N alone.
      - ``trip`` (cmp_hyst_mismatch, cmp_trip_hi, cmp_trip_lo).
    * - C10
      - POR release has no room for mismatch.
@@ -352,8 +355,9 @@ listed below. A state that says open stands in the pending list.
      - Every deck records its ngspice user time and CI prints them; RF steps
        recorded against 1/40 of the period; the whole preamble outside CI;
        the ring's divider and phases redrawn with 40 fewer MOSFETs and the
-       POR with 3 fewer (317 in the IP against 360). Still over the budget;
-       open.
+       POR with 3 fewer (317 in the IP against 360). Still over the budget:
+       553 CPU-min and 100 minutes in the last CI run, with each system run
+       over 35 minutes; open.
      - ``make cputime``; design note on the RF step.
    * - C13
      - The clock leaves 1.2 to 4 MHz at the 0.8 V floor and at crossed

@@ -49,42 +49,43 @@ stands in `signoff/pending` with its best figure.
 
 | row | limit | figure | bench, corner (schematic) | state |
 |---|---|---|---|---|
-| pce_m5dbm | >= 15% | 21.5% / 19.3% tt 860 / 960 MHz; 22.5% / 20.3% ss_cold; 18.4% / 17.2% ff_hot | pce, every corner, 7 us (CI run) | met |
-| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.35 V ff_hot; rail and batteries start preset near their settled values | pce (CI run) | met |
-| startup_time | <= 2.0 us | 0.95 us tt; 1.969 us ss_cold (first whole CLK period by 1.960 us); 1.33 us ff_hot | startup, every corner (CI run) | met |
+| pce_m5dbm | >= 15% | 21.4% / 19.2% tt 860 / 960 MHz; 22.4% / 20.2% ss_cold; 18.2% / 17.1% ff_hot | pce, every corner, 7 us (CI run) | met |
+| vout_sens | >= 1.2 V | 1.54 V tt; 1.68 V ss_cold; 1.34 V ff_hot; rail and batteries start preset near their settled values | pce (CI run) | met |
+| startup_time | <= 2.0 us | 0.96 us tt; 1.983 us ss_cold; 1.39 us ff_hot | startup, every corner (CI run) | met |
 | startup_ring | >= 90% | 100% at every corner (a whole CLK period by 2.0 us) | startup, every corner (CI run) | met |
 | bias_start | <= 1.0 us | 0.48 us worst (ss_cold, 1 us ramp) | biasstart, every corner (CI run) | met |
 | lim_clamp | <= 1.95 V | 1.73 V tt; 1.86 V ss_cold; 1.56 V ff_hot | limit, every corner, 4 us (CI run) | met |
 | lim_leak | <= 1 uA | 0.35 uA worst (ff_hot) | limleak, every corner (CI run) | met |
 | lim_pm | >= 45 deg | 86.1 deg worst (ss_cold, 10 uA) | limloop, every corner (CI run) | met |
-| demod_fall | <= 0.5 us | 0.17 to 0.47 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (CI run) | met |
-| demod_rise | <= 0.5 us | 0.24 to 0.31 us | demod, every corner, both powers (CI run) | met |
-| demod_mismatch | 0 bits | 1 bit error in 20 samples: sample 1 at -10.7 dBm answers the rising edge in 0.513 us; the other 19 within 0.22 to 0.48 us | demod, tt, 10 samples at each power (CI run) | missed |
+| demod_fall | <= 0.5 us | 0.17 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (CI run) | met |
+| demod_rise | <= 0.5 us | 0.18 to 0.25 us | demod, every corner, both powers (CI run) | met |
+| demod_mismatch | 0 bits | 0 bit errors in 20 samples; at -10.7 dBm every fall within 0.19 to 0.32 us and every rise within 0.22 to 0.38 us | demod, tt, 10 samples at each power (CI run) | met |
 | por_release | 0.8 to 1.15 V | 0.843 to 1.124 V (1.124 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
 | por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V | por, every corner (signoff sim) | met |
 | por_release_mismatch | 0.8 to 1.15 V | every one of 60 samples inside, 0.828 to 1.106 V (sigma 6.5 mV on the 10 us ramp, 10.6 mV on the 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | met |
-| iq_budget | <= 2.0 uA | 1.16 uA (ring 0.24, bias 0.09, demodulator 0.73, POR 0.09) | iq, tt, 1.2 V (signoff sim) | met |
-| main_typ | 0 errors | 4 frame errors: the delimiter's rising edge 0.547 us late, then 3 edges missing after data-0's fall; rail minimum 0.912 V, +195 mV back after the delimiter. Cause: REF is captured at POR_N while the envelope falls by 126 mV as the batteries charge | system, tt (signoff sim) | missed on the corrected bench (0 errors on the first circuit's bench) |
-| main_all | 0 errors | 4 at tt, 1 at ss_cold (rail minimum 0.787 V), 8 at ff_hot | system, every corner (CI run) | missed |
+| iq_budget | <= 2.0 uA | 1.41 uA (ring 0.24, bias 0.09, demodulator 0.98, POR 0.09) | iq, tt, 1.2 V (CI run) | met |
+| main_typ | 0 errors | 0 frame errors; every DOUT edge within 0.26 us; rail minimum 0.908 V, +185 mV back after the delimiter | system, tt (CI run) | met |
+| main_all | 0 errors | 0 at tt, 1 at ss_cold (RTcal's closing edge missing, rail minimum 0.764 V), 0 at ff_hot | system, every corner (CI run) | missed |
 | bias_restart_dip | <= 1.0 us | 0.54 us (dip to 0.5 V), 0.86 us (dip to 0.3 V) | biasdip, ss_cold (signoff sim) | met |
-| cmp_hyst_mismatch | >= 1 mV | 7.1 to 14.8 mV over 30 samples | trip, tt (signoff sim) | met |
+| cmp_hyst_mismatch | >= 1 mV | 6.4 to 13.6 mV over 30 samples | trip, tt (CI run) | met |
 | bias_start_0v8 | <= 1.0 us | 0.66 us | biasstart, ss_cold, 0.8 V (signoff sim) | met |
 | ring_fclk | 1.2 to 4 MHz | 1.97 MHz tt, 1.41 MHz ss_cold, 3.25 MHz ff_hot | ring, every corner (signoff sim) | met |
-| bat_settle | <= 5 us | 8.70 us tt with the redrawn divider (CI run); 12.7 us tt, 18.7 us ss_cold, 13.2 us ff_hot with the earlier divider (signoff sim) | batstart | missed |
-| device_stress | <= 1.95 V | 2.02 V tt, 2.18 V ss_cold, 1.84 V ff_hot, drain to gate of the envelope detector's input follower | limit, +5 dBm (CI run) | missed |
+| bat_settle | <= 5 us | 9.59 us tt (CI run); 19.8 us ss_cold, 22.7 us ff_hot (signoff sim) | batstart | missed |
+| device_stress | <= 1.95 V | 2.02 V tt, 2.16 V ss_cold, drain to gate of the ring oscillator's XMF1N2; 1.87 V ff_hot | limit, +5 dBm (CI run) | missed |
 | demod_errors | 0 bits | 0 at every corner, both powers | demod (CI run) | met |
 
-The system bench now starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
+The system bench starts physically: the rail at 1.2 V, the stage nodes at their shares, every battery
 and flying capacitor empty and each switch gate on its own source (`bench/railstart.inc`). It ends 1 us
-after RTcal; the whole preamble with TRcal is `make preamble`, outside CI. The follower bias of the
-landed rectifier still loses the rail after a delimiter at ss_cold and ff_hot (pending keys rail_low_state
-and rect_bias). On this corrected bench the frame at tt is no longer received: after the delimiter DOUT
-answers late and then misses data-0's rise and RTcal. A run of the same start at full carrier (16 us, tt,
-`signoff sim`) shows why: REF is captured when POR_N releases, 1.3 us in, and the carrier's envelope then
-falls by 126 mV in 15 us as the batteries charge, under REF from 12 us on. REF's bypass must end once the
-batteries have settled, which the rectifier bias does not signal yet (design note on the envelope drift).
-A both-way bias of revision 3 of the architecture is built on the branch `rectbias` and
-recorded in the design notes, but it is not landed: it has no PCE, start-up or frame figure yet.
+after RTcal; the whole preamble with TRcal is `make preamble`, outside CI. The frame is received at tt and
+ff_hot. At ss_cold the follower bias of the landed rectifier does not bring the rail back after the
+delimiter, and the rising edge that closes RTcal is missed (pending keys rail_low_state and rect_bias).
+The envelope detector's followers draw from a native cascode whose gate is clamped, which keeps the
+input follower under 1.95 V at +5 dBm and raises the ENV - REF offset at CW to 54 mV or more (design
+notes on the input stress and the rise under mismatch). REF's bypass still ends at POR_N, because the
+rectifier bias makes no ready signal yet. Three charge-up designs are kept on branches and in the design
+notes but not landed: a both-way replica-diode bias (`rectbias`), a ready count with a charge-up clock
+(`rdy`) and kick capacitors released at POR (`rdy2`). None meets bat_settle at every corner, and the
+last slows the start-up at ss_cold past 2 us.
 
 Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
 capacitor corners) are recorded in `doc/crossed_corners.rst`. The limiter, ibias, comparator and
