@@ -130,9 +130,31 @@ ff_hot, and it waits on RDY as well.
 The demod figures above were made on the envelope detector before its
 followers were given a native cascode, a smaller ENV capacitance and a larger
 offset current, and before the comparator's tail and hysteresis currents were
-scaled by 1.5. They were not rerun on the cascoded detector. At the locked
-corners that change lowered the slowest fall from 0.473 to 0.395 us and raised
-the offset at ff_hot, -3 dBm from 19 to 54 mV (CI run).
+scaled by 1.5. The demod and trip benches were run again at the six crossings
+on the cascoded detector (``signoff sim crossed/elard_crossed.toml demod
+trip``, schematic, nominal runs). The table gives the figures.
+
+============  =========  ========  ========  ==========  ==========
+Crossing      Power      Fall      Rise      ENV - REF   Bit errors
+============  =========  ========  ========  ==========  ==========
+ss_cold_1v8   -10.7 dBm  0.281 us  0.230 us  124 mV      0
+ss_cold_1v8   -3 dBm     0.294 us  0.193 us  125 mV      0
+ff_hot_1v2    -10.7 dBm  0.206 us  0.256 us  65 mV       0
+ff_hot_1v2    -3 dBm     0.186 us  0.262 us  70 mV       0
+sf_1v2        -10.7 dBm  0.357 us  0.310 us  89 mV       0
+sf_1v2        -3 dBm     0.370 us  0.277 us  91 mV       0
+fs_1v2        -10.7 dBm  0.213 us  0.203 us  99 mV       0
+fs_1v2        -3 dBm     0.225 us  0.206 us  108 mV      0
+ss_rc_low     -10.7 dBm  0.278 us  0.194 us  160 mV      0
+ss_rc_low     -3 dBm     0.295 us  0.151 us  163 mV      0
+ff_rc_high    -10.7 dBm  0.266 us  0.250 us  77 mV       0
+ff_rc_high    -3 dBm     0.244 us  0.252 us  74 mV       0
+============  =========  ========  ========  ==========  ==========
+
+The slowest fall is now 0.370 us at sf (0.479 us before), and the smallest
+offset at CW is 65 mV at ff, 70 C on a 1.2 V rail (32 mV before), above the
+43 to 49 mV of hysteresis plus five sigma of comparator offset. The
+comparator's hysteresis is 6.9 to 10.9 mV at the crossings (trip, nominal).
 
 Six further attempts on the POR's release at ss, 0 C on a 1.8 V rail are
 recorded in the design note on the crossed release. A hold timer started by
