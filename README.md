@@ -40,7 +40,8 @@ ASK envelope, and a power-on reset holds the tag until the rail is good.
 ## 2. Results
 
 Figures below come from runs of the named bench on the schematics (no block is drawn yet), on the cells
-as they are now. Those marked CI run are from one run of `.ci/run` in a clean clone of this state; the
+as they are now. Those marked CI run are from one run of `.ci/run` in a clean clone of commit 19f0394, whose circuits and
+benches this state keeps (the porhold bench and the batstart runs at ss_cold and ff_hot came after it); the
 other figures are from `signoff sim` runs of the same benches, named in the table. The corners are tt (1.5 V, 27 C),
 ss_cold (ss, 1.2 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), where a bench forces the rail. The row names are
 those of the specification's locked limits and of the project's own rows in `signoff/elard.toml`. Only a
