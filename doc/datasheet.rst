@@ -87,7 +87,8 @@ tt and ff_hot (0.908 and 0.919 V lowest). At ss_cold the rectifier's follower
 bias does not bring the rail back after the delimiter (0.764 V lowest), and
 DOUT misses the edge that closes RTcal. This is an open fault of the design
 (main_all, rail_low_state and rect_bias in the pending list). The figures
-are from one CI run of this release.
+are from one CI run of commit 19f0394,
+whose circuits this release keeps.
 
 The plot doc/img/system_tt.png is from the system bench of the first circuit
 (rail from 1.2 V with every other node at zero, 41.5 us), before the physical
