@@ -1,0 +1,23 @@
+# POR: reset hold under 1 us after a rail step
+
+## Failure
+The architecture asks the reset to be held at least 1 us once the rail is up. The porhold bench
+steps the rail to the corner's value in 10 ns and times POR_N's release from the rail at 90%. It gave
+0.747 us at tt, 1.077 us at ss, 0 C and 0.525 us at ff, 70 C (`signoff sim`, schematic), so the row
+por_hold is missed at tt and ff_hot.
+
+## Cause
+The hold is the charge of the 1.5 pF accumulation capacitor through the 0.69 MOhm resistor into the
+output Schmitt trigger, a time constant of about 1.0 us. The trigger trips at a share of the rail
+that sits near half of it, so the capacitor reaches it in well under one time constant on a high,
+fast rail and in about one at ss, 0 C on 1.2 V. The 10 us ramp of por_release adds the hold times the
+ramp rate to the release level, and at ss, 0 C on a 1.8 V rail that already takes the release to
+1.205 V (crossed-release note).
+
+## Fix
+None yet. A longer RC lengthens the hold at every corner, but it also raises the release on a fast
+ramp and slows the start-up at ss_cold, where the hold is already longest and the rail reaches 1.0 V
+at 1.983 us against 2.0 us. A timer started by the detector was tried (crossed-release note, runs 4
+to 9); it drew its charge from the rising rail and pushed the start-up to 2.110 us. A hold that is
+nearly the same at every corner, for example a current-charged capacitor with a threshold that does
+not scale with the rail, is the next attempt.
