@@ -8,9 +8,10 @@ por_hold is missed at tt and ff_hot.
 
 ## Cause
 The hold is the charge of the 1.5 pF accumulation capacitor through the 0.69 MOhm resistor into the
-output Schmitt trigger, a time constant of about 1.0 us. The trigger trips at a share of the rail
-that sits near half of it, so the capacitor reaches it in well under one time constant on a high,
-fast rail and in about one at ss, 0 C on 1.2 V. The 10 us ramp of por_release adds the hold times the
+output Schmitt trigger, a time constant of about 1.0 us at typical values. The trigger trips near
+half the rail, which an RC charge reaches after about 0.7 time constants, so the hold sits under 1 us
+wherever the resistor, the capacitor and the trip share are not all on their slow side. The shares
+of those three in the spread from 0.525 to 1.077 us were not separated. The 10 us ramp of por_release adds the hold times the
 ramp rate to the release level, and at ss, 0 C on a 1.8 V rail that already takes the release to
 1.205 V (crossed-release note).
 
