@@ -7,9 +7,12 @@
 #   PCE     = P_out / P_avail
 #
 # <x> is the time average over the whole periods of clk that start after
-# -from. Drift is the change of vout from the first clock rise of the window to
-# the last, each taken as the mean over one RF-ripple window (-ripple) after
-# the rise, so that the clock's own ripple cancels.
+# -from, or over the last -periods of them. Drift is the change of vout from
+# the first clock rise of the window to the last, each taken as the mean over
+# one RF-ripple window (-ripple) after the rise, so that the clock's own ripple
+# cancels. A battery's drift is the change of its mean from the window's first
+# whole period to its last, over the time between their middles; it needs two
+# periods. settle is the largest drift of the rail and the batteries.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -24,7 +27,7 @@ proc pce::read_table {path} {
 
 # ---- measurement -------------------------------------------------------------
 
-proc pce::measure {table rsource from {ripple 20e-9}} {
+proc pce::measure {table rsource from {ripple 20e-9} {count 0}} {
     set times [dict get $table time]
     set clock [dict get $table clk]
 
@@ -49,6 +52,9 @@ proc pce::measure {table rsource from {ripple 20e-9}} {
     }
     if {[llength $edges] < 2} {
         error "pce: no whole clock period after $from s"
+    }
+    if {$count > 0 && [llength $edges] > $count + 1} {
+        set edges [lrange $edges end-$count end]
     }
     set start [lindex $edges 0]
     set stop  [lindex $edges end]
@@ -81,13 +87,77 @@ proc pce::measure {table rsource from {ripple 20e-9}} {
     set period [expr {($stop - $start) / ([llength $edges] - 1)}]
 
     return [dict create \
-        pce_pct     [expr {100.0 * $efficiency}] \
-        vout_v      [wave::average $times $vout $start $stop] \
-        pout_uw     [expr {1e6 * $pout}] \
-        pavail_uw   [expr {1e6 * $pavail}] \
-        drift_mv_us $drift \
-        fph1_khz    [expr {1e-3 / $period}] \
-        periods     [expr {[llength $edges] - 1}]]
+        pce_pct         [expr {100.0 * $efficiency}] \
+        vout_v          [wave::average $times $vout $start $stop] \
+        pout_uw         [expr {1e6 * $pout}] \
+        pavail_uw       [expr {1e6 * $pavail}] \
+        drift_mv_us     $drift \
+        drift_abs_mv_us [expr {abs($drift)}] \
+        fph1_khz        [expr {1e-3 / $period}] \
+        periods         [expr {[llength $edges] - 1}] \
+        edges           $edges]
+}
+
+# ---- batteries -----------------------------------------------------------------
+
+# Each column of the battery table but time: its mean over the window and its
+# drift from the first whole period to the last. edges are the window's clock
+# rises, as pce::measure returns them.
+proc pce::batteries {table edges} {
+    if {[llength $edges] < 3} {
+        error "pce: battery drift needs two whole clock periods, the window has [expr {[llength $edges] - 1}]"
+    }
+    set times [dict get $table time]
+    if {[lindex $times 0] > [lindex $edges 0] || [lindex $times end] < [lindex $edges end]} {
+        error "pce: the battery table does not span the window"
+    }
+    set first_start [lindex $edges 0]
+    set first_stop  [lindex $edges 1]
+    set last_start  [lindex $edges end-1]
+    set last_stop   [lindex $edges end]
+    set span [expr {0.5 * ($last_start + $last_stop - $first_start - $first_stop)}]
+
+    set result [dict create]
+    set worst 0.0
+    set worst_name ""
+    foreach name [dict keys $table] {
+        if {$name eq "time"} {
+            continue
+        }
+        set values [dict get $table $name]
+        set mean  [wave::average $times $values $first_start $last_stop]
+        set early [wave::average $times $values $first_start $first_stop]
+        set late  [wave::average $times $values $last_start $last_stop]
+        set drift [expr {1e-3 * ($late - $early) / $span}]
+        dict set result $name [list $mean $drift]
+        if {[string match b_* $name] && abs($drift) >= $worst} {
+            set worst [expr {abs($drift)}]
+            set worst_name $name
+        }
+    }
+    if {$worst_name eq ""} {
+        error "pce: the battery table has no b_ column"
+    }
+    return [list $result $worst $worst_name]
+}
+
+proc pce::read_batteries {path} {
+    if {![file readable $path]} {
+        error "pce: cannot read battery table $path"
+    }
+    set stream [open $path r]
+    set header [regexp -all -inline {\S+} [gets $stream]]
+    close $stream
+    if {[lindex $header 0] ne "time" || [llength $header] < 2} {
+        error "pce: $path has no battery columns"
+    }
+    # ngspice names a probed node v(name)
+    set table [dict create]
+    dict for {column values} [wave::read_table $path $header] {
+        regexp {^v\((.*)\)$} $column -> column
+        dict set table $column $values
+    }
+    return $table
 }
 
 # ---- command line ------------------------------------------------------------
@@ -95,21 +165,45 @@ proc pce::measure {table rsource from {ripple 20e-9}} {
 proc pce::main {arguments} {
     set rsource 50.0
     set from 0.0
+    set count 0
+    set batteries ""
     set path ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -rsrc { set arguments [lassign $arguments rsource] }
-            -from { set arguments [lassign $arguments from] }
-            default { set path $word }
+            -rsrc      { set arguments [lassign $arguments rsource] }
+            -from      { set arguments [lassign $arguments from] }
+            -periods   { set arguments [lassign $arguments count] }
+            -batteries { set arguments [lassign $arguments batteries] }
+            default    { set path $word }
         }
     }
-    if {$path eq "" || ![string is double -strict $rsource] || ![string is double -strict $from]} {
-        error "usage: tclsh pce.tcl ?-rsrc OHM? ?-from SECONDS? FILE"
+    if {$path eq "" || ![string is double -strict $rsource] || ![string is double -strict $from]
+            || ![string is integer -strict $count] || $count < 0} {
+        error "usage: tclsh pce.tcl ?-rsrc OHM? ?-from SECONDS? ?-periods N? ?-batteries FILE? FILE"
     }
-    set result [pce::measure [pce::read_table $path] $rsource $from]
+    set result [pce::measure [pce::read_table $path] $rsource $from 20e-9 $count]
+    set edges [dict get $result edges]
+    dict unset result edges
+
+    # the battery table lies beside the main one unless a path is given
+    if {$batteries ne ""} {
+        if {[file pathtype $batteries] eq "relative"} {
+            set batteries [file join [file dirname $path] $batteries]
+        }
+        lassign [pce::batteries [pce::read_batteries $batteries] $edges] levels worst worst_column
+        dict for {column figures} $levels {
+            lassign $figures mean drift
+            dict set result ${column}_v $mean
+        }
+        dict set result bat_drift_mv_us $worst
+        dict set result settle_mv_us [expr {max($worst, [dict get $result drift_abs_mv_us])}]
+    }
     dict for {name value} $result {
-        puts [format "%-12s = %.6g" $name $value]
+        puts [format "%-16s = %.6g" $name $value]
+    }
+    if {$batteries ne ""} {
+        puts "largest battery drift: $worst_column"
     }
 }
 

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # post.tcl  bench post-processing from the run folder
 # ----------------------------------------------------------------------------
-# Usage: tclsh measure/post.tcl KIND ?options?  (KIND: pce, startup, frame)
+# Usage: tclsh measure/post.tcl KIND ?options?  (KIND: pce, startup, frame, feed)
 # reads KIND.dat, which the deck wrote in $SIGNOFF_DIR.
 
 set kind [lindex $argv 0]
-if {$kind ni {pce startup frame}} {
+if {$kind ni {pce startup frame feed}} {
     puts stderr "post: unknown kind '$kind'"
     exit 1
 }

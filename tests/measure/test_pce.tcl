@@ -99,11 +99,90 @@ expect_error missing_column {pce::read_table [file join $cases no_iout.dat]} "*c
 expect_error garbled_value {pce::read_table [file join $cases garbled.dat]} "*no number*"
 expect_error short_line {pce::read_table [file join $cases short_line.dat]} "*fields*"
 
+
+# ---- window of the last whole periods ------------------------------------------
+
+# Clock rises at 0.5, 1.0, 1.5 and 2.0 us: the last two periods are 1.0 to 2.0 us,
+# and a ramp of 2 mV/us on 1.0 V reads 1.003 V over them, not 1.0025 V.
+set path [file join $work ramp_last.dat]
+synthetic $path 0.28284271 1.0 2000.0 50e-6 2e6 2.2e-6
+set result [pce::measure [pce::read_table $path] 50.0 0.1e-6 20e-9 2]
+check last_periods_count [expr {[dict get $result periods] == 2}] "periods [dict get $result periods], 2 expected"
+check last_periods_mean [expr {abs([dict get $result vout_v] - 1.003) < 1e-5}] "vout_v [dict get $result vout_v], 1.003 expected"
+check last_periods_drift [expr {abs([dict get $result drift_abs_mv_us] - 2.0) < 0.02}] "drift_abs [dict get $result drift_abs_mv_us]"
+set falling [pce::measure [pce::read_table [file join $work ramp_down.dat]] 50.0 0.1e-6 20e-9 2]
+check abs_drift_sign [expr {abs([dict get $falling drift_abs_mv_us] - 1.5) < 0.02 && [dict get $falling drift_mv_us] < 0}] $falling
+
+# ---- battery drift -------------------------------------------------------------
+
+# Battery columns on a 1 ns grid: a level, a ramp in mV/us and a sawtooth of
+# 20 mV at the clock, which whole periods must cancel.
+proc battery_table {path stop fclk columns} {
+    set stream [open $path w]
+    puts $stream "time [dict keys $columns]"
+    set count [expr {int($stop / 1e-9)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set saw [expr {0.02 * fmod($t * $fclk, 1.0)}]
+        set line [format %.6e $t]
+        dict for {name shape} $columns {
+            lassign $shape level slope
+            append line [format " %.6e" [expr {$level + 1e3 * $slope * $t + $saw}]]
+        }
+        puts $stream $line
+    }
+    close $stream
+}
+
+set edges {1.0e-6 1.5e-6 2.0e-6}
+set path [file join $work bat_ramp.dat]
+battery_table $path 2.2e-6 2e6 {b_n1 {0.5 3.0} b_p1 {0.3 0.0} bus_n {0.55 9.0}}
+lassign [pce::batteries [pce::read_batteries $path] $edges] levels worst name
+check battery_drift [expr {abs($worst - 3.0) < 0.01 && $name eq "b_n1"}] "worst $worst on $name, 3 mV/us on b_n1 expected"
+check battery_flat [expr {abs([lindex [dict get $levels b_p1] 1]) < 0.01}] "b_p1 [dict get $levels b_p1]"
+check battery_level [expr {abs([lindex [dict get $levels b_p1] 0] - 0.31) < 1e-4}] "b_p1 mean [dict get $levels b_p1], 0.31 expected"
+check battery_bus_ignored [expr {abs([lindex [dict get $levels bus_n] 1] - 9.0) < 0.02 && $worst < 4.0}] "bus_n drift is printed but not judged"
+
+# the larger of two unequal drifts, in both orders, falling ones by size
+set path [file join $work bat_order1.dat]
+battery_table $path 2.2e-6 2e6 {b_n1 {0.5 1.0} b_p1 {0.3 -4.0}}
+lassign [pce::batteries [pce::read_batteries $path] $edges] levels worst name
+check battery_worst_second [expr {abs($worst - 4.0) < 0.01 && $name eq "b_p1"}] "worst $worst on $name"
+set path [file join $work bat_order2.dat]
+battery_table $path 2.2e-6 2e6 {b_p1 {0.3 -4.0} b_n1 {0.5 1.0}}
+lassign [pce::batteries [pce::read_batteries $path] $edges] levels worst name
+check battery_worst_first [expr {abs($worst - 4.0) < 0.01 && $name eq "b_p1"}] "worst $worst on $name"
+
+expect_error battery_one_period {pce::batteries [pce::read_batteries $path] {1.5e-6 2.0e-6}} "*two whole clock periods*"
+expect_error battery_short_table {pce::batteries [pce::read_batteries $path] {1.5e-6 2.0e-6 2.5e-6}} "*does not span*"
+expect_error battery_missing {pce::read_batteries [file join $work absent_bat.dat]} "*cannot read*"
+expect_error battery_garbled {pce::read_batteries [file join $cases garbled.dat]} "*no number*"
+# probe names as ngspice writes them, v(b_n1)
+set path [file join $work bat_probes.dat]
+battery_table $path 2.2e-6 2e6 {v(b_n1) {0.5 -2.5} v(bus_n) {0.55 0.0}}
+lassign [pce::batteries [pce::read_batteries $path] $edges] levels worst name
+check battery_probe_names [expr {abs($worst - 2.5) < 0.01 && $name eq "b_n1" && [dict exists $levels bus_n]}] "worst $worst on $name"
+
+set path [file join $work bat_none.dat]
+battery_table $path 2.2e-6 2e6 {bus_n {0.55 0.0}}
+expect_error battery_no_column {pce::batteries [pce::read_batteries $path] $edges} "*no b_ column*"
+
 # ---- command line --------------------------------------------------------------
 
 set status [catch {exec tclsh [file join $root measure pce.tcl] -from 0.1e-6 [file join $work dc_load.dat]} output]
 check command_line [expr {$status == 0 && [regexp {pce_pct\s+=\s+25(\.0*)?\s} $output]}] "output: $output"
 set status [catch {exec tclsh [file join $root measure pce.tcl] [file join $cases garbled.dat]} output]
 check command_line_fails [expr {$status != 0}] "exit status 0 on a garbled file"
+file copy -force [file join $work bat_ramp.dat] [file join $work bat.dat]
+set status [catch {exec tclsh [file join $root measure pce.tcl] -from 0.1e-6 -periods 2 -batteries bat.dat [file join $work ramp_last.dat]} output]
+check command_line_batteries [expr {$status == 0 && [regexp {bat_drift_mv_us\s+=\s+3(\.0*)?\s} $output] && [regexp {b_n1_v\s+=} $output]
+    && [regexp {settle_mv_us\s+=\s+3(\.0*)?\s} $output]}] "output: $output"
+
+# the rail's drift of 2 mV/us outweighs a battery's 1 mV/us in settle
+battery_table [file join $work bat.dat] 2.2e-6 2e6 {b_n1 {0.5 1.0}}
+set status [catch {exec tclsh [file join $root measure pce.tcl] -from 0.1e-6 -periods 2 -batteries bat.dat [file join $work ramp_last.dat]} output]
+check command_line_settle_rail [expr {$status == 0 && [regexp {settle_mv_us\s+=\s+(\S+)} $output -> settle] && abs($settle - 2.0) < 0.02}] "output: $output"
+set status [catch {exec tclsh [file join $root measure pce.tcl] -periods 2 -batteries absent.dat [file join $work ramp_last.dat]} output]
+check command_line_no_batteries [expr {$status != 0}] "exit status 0 with the battery table missing"
 
 finish pce
