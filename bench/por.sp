@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 .param vdd   = 1.5
 .param tramp = 1e-3
+.param tfall = 200u
 
-* rail: up in tramp, hold, down in 200 us
-Vsup  sup  0    pwl(0 0 {tramp} {vdd} {tramp+20u} {vdd} {tramp+220u} 0)
+* rail: up in tramp, hold, down in tfall
+Vsup  sup  0    pwl(0 0 {tramp} {vdd} {tramp+20u} {vdd} {tramp+20u+tfall} 0)
 Rsup  sup  vdd  100
 
 Xdut  vdd  0    por_n  por
@@ -14,7 +15,7 @@ Cpor  por_n  0    10f    $ envdet and decoder inputs
 .control
 set num_threads=1
 let tr   = @vsup[pwl][2]
-let tend  = tr + 220u
+let tend  = @vsup[pwl][6]
 let tstep = tr/1000
 let tmax  = tr/500
 tran $&tstep $&tend 0 $&tmax
@@ -22,7 +23,7 @@ tran $&tstep $&tend 0 $&tmax
 * release: first rise of POR_N through half the rail after the rail passes 0.2 V
 * re-assert: first fall of POR_N under half the rail on the way down
 * Both are searched point by point, so a missing edge prints 0 (a fail).
-let tdown = tr + 20u
+let tdown = @vsup[pwl][4]
 let vr = v(vdd)
 let vp = v(por_n)
 let tt = time

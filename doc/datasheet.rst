@@ -74,8 +74,14 @@ Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
 Limiter phase margin           >= 45 deg     86 deg worst
 Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
                                              -3 dBm)
-POR release                    0.8-1.15 V    0.84 to 1.12 V
-POR re-assert                  0.3-0.7 V     0.56 to 0.66 V
+POR release                    0.8-1.15 V    0.84 to 1.12 V on rails
+                                             rising in 10 us to 1 ms; a
+                                             rail rising in 1 us releases
+                                             at its top (1.20 V at ss_cold)
+POR re-assert                  0.3-0.7 V     0.56 to 0.66 V on a rail
+                                             falling in 200 us; at ss_cold
+                                             a rail falling in 10 to 50 us
+                                             does not re-assert the reset
 Comparator hysteresis          > 0           6.4 to 13.6 mV, 30 samples
 Blocks' current, 1.2 V, tt     <= 2.0 uA     1.41 uA
 =============================  ============  ==================================

@@ -61,8 +61,8 @@ stands in `signoff/pending` with its best figure.
 | demod_fall | <= 0.5 us | 0.17 to 0.40 us (worst ss_cold, -3 dBm) | demod, every corner, both powers (CI run) | met |
 | demod_rise | <= 0.5 us | 0.18 to 0.25 us | demod, every corner, both powers (CI run) | met |
 | demod_mismatch | 0 bits | 0 bit errors in 20 samples; at -10.7 dBm every fall within 0.19 to 0.32 us and every rise within 0.22 to 0.38 us | demod, tt, 10 samples at each power (CI run) | met |
-| por_release | 0.8 to 1.15 V | 0.843 to 1.124 V (1.124 V ss_cold, 10 us ramp) | por, every corner, both ramps (signoff sim) | met |
-| por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V | por, every corner (signoff sim) | met |
+| por_release | 0.8 to 1.15 V | 0.843 to 1.124 V on rails rising in 10 us and 1 ms (1.124 V ss_cold, 10 us ramp); a rail rising in 1 us releases at its top, 1.20 V ss_cold, 1.50 V tt, 1.80 V ff_hot | por, every corner, both ramps, and tramp = 1 us (signoff sim) | met |
+| por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V on a rail falling in 200 us; at ss_cold a rail falling in 10, 30 or 50 us leaves the reset released all the way down | por, every corner, tfall = 10, 30, 50 and 200 us (signoff sim) | met at the row's 200 us fall |
 | por_hold | >= 1.0 us | 0.747 us tt, 1.077 us ss_cold, 0.525 us ff_hot, after a 10 ns rail step | porhold, every corner (signoff sim) | missed |
 | por_release_mismatch | 0.8 to 1.15 V | every one of 60 samples inside, 0.828 to 1.106 V (sigma 6.5 mV on the 10 us ramp, 10.6 mV on the 1 ms ramp) | por, tt, 30 samples a ramp (signoff sim) | met |
 | iq_budget | <= 2.0 uA | 1.41 uA (ring 0.24, bias 0.09, demodulator 0.98, POR 0.09) | iq, tt, 1.2 V (CI run) | met |
