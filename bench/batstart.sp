@@ -39,7 +39,8 @@ Rload  vdd   0    200k
 
 .control
 set num_threads=1
-tran 2n 24u 0 5n
+* The ring's divider needs steps of 0.25 ns (divider time-step note).
+tran 2n 24u 0 0.25n
 
 * batteries
 let b1  = v(xdut.xrect.x1.ng)

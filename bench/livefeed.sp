@@ -38,7 +38,8 @@ alterparam vbn0 = $&vbn_start
 alterparam vbp0 = $&vbp_start
 reset
 
-tran 1n $&tstop 0 5n
+* The ring's divider needs steps of 0.25 ns (divider time-step note).
+tran 1n $&tstop 0 0.25n
 linearize v(xdut.ph2) v(b_n1) v(b_n2) v(b_n3) v(b_n4) v(b_n5) v(b_n6) v(b_p1) v(b_p2) v(b_p3) v(b_p4) v(b_p5) v(b_p6) v(bus_n) v(bus_p)
 let ph2 = v(xdut.ph2)
 set wr_singlescale

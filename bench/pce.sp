@@ -25,8 +25,11 @@ Cload  vdd   0    20p
 .save v(src) v(vdd) i(vload) v(xdut.ph1)
 
 * KLU: the sparse solver stalls on the deep n-well diodes' internal nodes.
-.options klu
-.param tstop = 10u
+* reltol 1e-4: at the default 1e-3 the trapezoidal steps leave a few nA of
+* false charge on each pMOS battery under the carrier, which reads as a
+* battery drift of several mV/us (battery tolerance note).
+.options klu reltol=1e-4
+.param tstop = 12u
 .csparam tstop = {tstop}
 
 .control

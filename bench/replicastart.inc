@@ -4,13 +4,14 @@
 * The deck gives .param vstart, names the front end Xdut, and sets vbn0 and
 * vbp0 from the replica nodes of an operating point before its main run.
 * The rail starts at vstart and stage k's output at k/6 of it; each flying
-* capacitor starts as PH1 leaves it.
+* capacitor starts as PH1 leaves it, and the bias's start-up timer has run
+* out, so that its boost is off as in the settled state.
 
 .param vbn0 = 0
 .param vbp0 = 0
 
 * ---- rail and stage nodes ----------------------------------------------------
-.ic v(vdd)={vstart}
+.ic v(vdd)={vstart} v(xdut.xrect.xbias.vt)={vstart}
 + v(xdut.xrect.n1)={vstart/6}   v(xdut.xrect.n2)={2*vstart/6} v(xdut.xrect.n3)={3*vstart/6}
 + v(xdut.xrect.n4)={4*vstart/6} v(xdut.xrect.n5)={5*vstart/6}
 

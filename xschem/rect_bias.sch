@@ -48,108 +48,66 @@ C {lab_pin.sym} 400 260 0 0 {name=l32 sig_type=std_logic lab=IB_REC}
 C {lab_pin.sym} 440 290 2 0 {name=l33 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 440 260 2 0 {name=l34 sig_type=std_logic lab=VDD}
 T {unit: sink reference, 5 nA} 500 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 260 0 0 {name=MPK L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 260 0 0 {name=MPK L=2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 260 0 0 {name=l38 sig_type=std_logic lab=IB_REC}
 C {lab_pin.sym} 860 290 2 0 {name=l39 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 260 2 0 {name=l40 sig_type=std_logic lab=VDD}
-T {unit: VBP follower bias, 5 nA} 920 220 0 0 0.2 0.2 {}
+T {unit x4: VBP follower bias, 20 nA} 920 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MND L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 230 2 0 {name=l43 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 1240 260 0 0 {name=l44 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 1280 290 2 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 260 2 0 {name=l46 sig_type=std_logic lab=VSS}
 T {sink reference} 1340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNK L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNK L=2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 20 550 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 520 2 0 {name=l52 sig_type=std_logic lab=VSS}
-T {VBN follower bias, 5 nA} 80 480 0 0 0.2 0.2 {}
+T {VBN follower bias, four units: 20 nA} 80 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MNS L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 490 2 0 {name=l55 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 400 520 0 0 {name=l56 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 440 550 2 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 520 2 0 {name=l58 sig_type=std_logic lab=VSS}
 T {pMOS replica sink, 5 nA} 500 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=MNF1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=MNF1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 490 2 0 {name=l61 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 820 520 0 0 {name=l62 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 860 550 2 0 {name=l63 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 860 520 2 0 {name=l64 sig_type=std_logic lab=VSS}
-T {follower replica, as MNF} 920 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 520 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower replica, one unit; L 0.5 for little DIBL} 920 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 490 2 0 {name=l67 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 1240 520 0 0 {name=l68 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 1280 550 2 0 {name=l69 sig_type=std_logic lab=RN1}
+C {lab_pin.sym} 1280 550 2 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 520 2 0 {name=l70 sig_type=std_logic lab=VSS}
-T {nMOS replica, 1 of 8 in series: switch at about 1 uA} 1340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 750 2 0 {name=l73 sig_type=std_logic lab=RN1}
-C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 20 810 2 0 {name=l75 sig_type=std_logic lab=RN2}
-C {lab_pin.sym} 20 780 2 0 {name=l76 sig_type=std_logic lab=VSS}
-T {replica, in series} 80 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 780 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 750 2 0 {name=l79 sig_type=std_logic lab=RN2}
-C {lab_pin.sym} 400 780 0 0 {name=l80 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 440 810 2 0 {name=l81 sig_type=std_logic lab=RN3}
-C {lab_pin.sym} 440 780 2 0 {name=l82 sig_type=std_logic lab=VSS}
-T {replica, in series} 500 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 780 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 750 2 0 {name=l85 sig_type=std_logic lab=RN3}
-C {lab_pin.sym} 820 780 0 0 {name=l86 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 860 810 2 0 {name=l87 sig_type=std_logic lab=RN4}
-C {lab_pin.sym} 860 780 2 0 {name=l88 sig_type=std_logic lab=VSS}
-T {replica, in series} 920 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 780 0 0 {name=MR5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 750 2 0 {name=l91 sig_type=std_logic lab=RN4}
-C {lab_pin.sym} 1240 780 0 0 {name=l92 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 1280 810 2 0 {name=l93 sig_type=std_logic lab=RN5}
-C {lab_pin.sym} 1280 780 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {replica, in series} 1340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MR6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1010 2 0 {name=l97 sig_type=std_logic lab=RN5}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 20 1070 2 0 {name=l99 sig_type=std_logic lab=RN6}
-C {lab_pin.sym} 20 1040 2 0 {name=l100 sig_type=std_logic lab=VSS}
-T {replica, in series} 80 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=MR7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1010 2 0 {name=l103 sig_type=std_logic lab=RN6}
-C {lab_pin.sym} 400 1040 0 0 {name=l104 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 440 1070 2 0 {name=l105 sig_type=std_logic lab=RN7}
-C {lab_pin.sym} 440 1040 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {replica, in series} 500 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1040 0 0 {name=MR8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1010 2 0 {name=l109 sig_type=std_logic lab=RN7}
-C {lab_pin.sym} 820 1040 0 0 {name=l110 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 860 1070 2 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 1040 2 0 {name=l112 sig_type=std_logic lab=VSS}
-T {replica, in series} 920 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1040 0 0 {name=MNF L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {nMOS replica: the clamp device, 5 nA at the best nMOS level} 1340 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1040 0 0 {name=MNF L=0.5 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1010 2 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 1040 0 0 {name=l116 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1280 1070 2 0 {name=l117 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 1040 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {VBN follower: sources the flying caps fast, 5 nA at rest} 1340 1000 0 0 0.2 0.2 {}
+T {VBN follower, 12 units: about 15 mV over the replica at the clamps load} 1340 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MRP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 2 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 sig_type=std_logic lab=VRP}
 C {lab_pin.sym} 20 1330 2 0 {name=l123 sig_type=std_logic lab=VRP}
 C {lab_pin.sym} 20 1300 2 0 {name=l124 sig_type=std_logic lab=VDD}
-T {pMOS replica: L 1 puts VSG near 0.3 V at 5 nA} 80 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPF1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pMOS replica, the clamp device: VSG near 0.3 V at 5 nA} 80 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPF1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1270 2 0 {name=l127 sig_type=std_logic lab=VRP}
 C {lab_pin.sym} 400 1300 0 0 {name=l128 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 440 1330 2 0 {name=l129 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 440 1300 2 0 {name=l130 sig_type=std_logic lab=VRP}
-T {follower replica, as MPF} 500 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MPF L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {follower replica, one unit of MPF; L 1 for little DIBL and leakage at ff, 70 C} 500 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MPF L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1270 2 0 {name=l133 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 820 1300 0 0 {name=l134 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 860 1330 2 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 1300 2 0 {name=l136 sig_type=std_logic lab=VBP}
-T {VBP follower: sinks the flying caps fast, 5 nA at rest} 920 1260 0 0 0.2 0.2 {}
+T {VBP follower, four units at 20 nA: holds the bus against the flying caps} 920 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1300 0 0 {name=CRN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1270 0 0 {name=l139 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1260 1330 0 0 {name=l140 sig_type=std_logic lab=VSS}
@@ -204,78 +162,36 @@ C {lab_pin.sym} -20 2080 0 0 {name=l188 sig_type=std_logic lab=IB_REC}
 C {lab_pin.sym} 20 2110 2 0 {name=l189 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 20 2080 2 0 {name=l190 sig_type=std_logic lab=VDD}
 T {boost feed, 20 units} 80 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2080 0 0 {name=MNF1B L=0.15 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2080 0 0 {name=MNF1B L=0.5 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 2050 2 0 {name=l193 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 400 2080 0 0 {name=l194 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 440 2110 2 0 {name=l195 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 440 2080 2 0 {name=l196 sig_type=std_logic lab=VSS}
-T {20 x MNF1} 500 2040 0 0 0.2 0.2 {}
+T {boost: 20 units of MNF1} 500 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 2080 0 0 {name=MSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2050 2 0 {name=l199 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 820 2080 0 0 {name=l200 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 860 2110 2 0 {name=l201 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 860 2080 2 0 {name=l202 sig_type=std_logic lab=VDD}
 T {switch} 920 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2080 0 0 {name=MRB1 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2080 0 0 {name=MRB1 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2050 2 0 {name=l205 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 1240 2080 0 0 {name=l206 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 1280 2110 2 0 {name=l207 sig_type=std_logic lab=RB1}
+C {lab_pin.sym} 1280 2110 2 0 {name=l207 sig_type=std_logic lab=RBS}
 C {lab_pin.sym} 1280 2080 2 0 {name=l208 sig_type=std_logic lab=VSS}
-T {20 x MR1} 1340 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MRB2 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2310 2 0 {name=l211 sig_type=std_logic lab=RB1}
-C {lab_pin.sym} -20 2340 0 0 {name=l212 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 20 2370 2 0 {name=l213 sig_type=std_logic lab=RB2}
-C {lab_pin.sym} 20 2340 2 0 {name=l214 sig_type=std_logic lab=VSS}
-T {20 x MR2} 80 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2340 0 0 {name=MRB3 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2310 2 0 {name=l217 sig_type=std_logic lab=RB2}
-C {lab_pin.sym} 400 2340 0 0 {name=l218 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 440 2370 2 0 {name=l219 sig_type=std_logic lab=RB3}
-C {lab_pin.sym} 440 2340 2 0 {name=l220 sig_type=std_logic lab=VSS}
-T {20 x MR3} 500 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2340 0 0 {name=MRB4 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 2310 2 0 {name=l223 sig_type=std_logic lab=RB3}
-C {lab_pin.sym} 820 2340 0 0 {name=l224 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 860 2370 2 0 {name=l225 sig_type=std_logic lab=RB4}
-C {lab_pin.sym} 860 2340 2 0 {name=l226 sig_type=std_logic lab=VSS}
-T {20 x MR4} 920 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2340 0 0 {name=MRB5 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 2310 2 0 {name=l229 sig_type=std_logic lab=RB4}
-C {lab_pin.sym} 1240 2340 0 0 {name=l230 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 1280 2370 2 0 {name=l231 sig_type=std_logic lab=RB5}
-C {lab_pin.sym} 1280 2340 2 0 {name=l232 sig_type=std_logic lab=VSS}
-T {20 x MR5} 1340 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MRB6 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2570 2 0 {name=l235 sig_type=std_logic lab=RB5}
-C {lab_pin.sym} -20 2600 0 0 {name=l236 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 20 2630 2 0 {name=l237 sig_type=std_logic lab=RB6}
-C {lab_pin.sym} 20 2600 2 0 {name=l238 sig_type=std_logic lab=VSS}
-T {20 x MR6} 80 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2600 0 0 {name=MRB7 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 2570 2 0 {name=l241 sig_type=std_logic lab=RB6}
-C {lab_pin.sym} 400 2600 0 0 {name=l242 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 440 2630 2 0 {name=l243 sig_type=std_logic lab=RB7}
-C {lab_pin.sym} 440 2600 2 0 {name=l244 sig_type=std_logic lab=VSS}
-T {20 x MR7} 500 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2600 0 0 {name=MRB8 L=0.15 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 2570 2 0 {name=l247 sig_type=std_logic lab=RB7}
-C {lab_pin.sym} 820 2600 0 0 {name=l248 sig_type=std_logic lab=VRN}
-C {lab_pin.sym} 860 2630 2 0 {name=l249 sig_type=std_logic lab=RBS}
-C {lab_pin.sym} 860 2600 2 0 {name=l250 sig_type=std_logic lab=VSS}
-T {20 x MR8} 920 2560 0 0 0.2 0.2 {}
+T {boost: 20 units of MR1} 1340 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=MSC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2570 2 0 {name=l253 sig_type=std_logic lab=RBS}
 C {lab_pin.sym} 1240 2600 0 0 {name=l254 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1280 2630 2 0 {name=l255 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2600 2 0 {name=l256 sig_type=std_logic lab=VSS}
 T {switch} 1340 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MNFB L=0.15 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=MNFB L=0.5 W=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2830 2 0 {name=l259 sig_type=std_logic lab=FN}
 C {lab_pin.sym} -20 2860 0 0 {name=l260 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 20 2890 2 0 {name=l261 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 2860 2 0 {name=l262 sig_type=std_logic lab=VSS}
-T {20 x MNF} 80 2820 0 0 0.2 0.2 {}
+T {boost follower, 20 units} 80 2820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2860 0 0 {name=MSD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2830 2 0 {name=l265 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 2860 0 0 {name=l266 sig_type=std_logic lab=ENB}
@@ -287,7 +203,7 @@ C {lab_pin.sym} 860 2830 2 0 {name=l271 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 820 2860 0 0 {name=l272 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 860 2890 2 0 {name=l273 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 860 2860 2 0 {name=l274 sig_type=std_logic lab=VSS}
-T {20 x MNK} 920 2820 0 0 0.2 0.2 {}
+T {boost bias, 20 units: 100 nA} 920 2820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2860 0 0 {name=MSE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2830 2 0 {name=l277 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1240 2860 0 0 {name=l278 sig_type=std_logic lab=EN}
@@ -299,7 +215,7 @@ C {lab_pin.sym} 20 3090 2 0 {name=l283 sig_type=std_logic lab=SP}
 C {lab_pin.sym} -20 3120 0 0 {name=l284 sig_type=std_logic lab=VRP}
 C {lab_pin.sym} 20 3150 2 0 {name=l285 sig_type=std_logic lab=VRP}
 C {lab_pin.sym} 20 3120 2 0 {name=l286 sig_type=std_logic lab=VDD}
-T {20 x MRP} 80 3080 0 0 0.2 0.2 {}
+T {boost: 20 units of MRP} 80 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3120 0 0 {name=MSF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3090 2 0 {name=l289 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3120 0 0 {name=l290 sig_type=std_logic lab=ENB}
@@ -312,30 +228,30 @@ C {lab_pin.sym} 820 3120 0 0 {name=l296 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 860 3150 2 0 {name=l297 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 860 3120 2 0 {name=l298 sig_type=std_logic lab=VDD}
 T {switch} 920 3080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3120 0 0 {name=MPF1B L=0.35 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3120 0 0 {name=MPF1B L=1 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 3090 2 0 {name=l301 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1240 3120 0 0 {name=l302 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 1280 3150 2 0 {name=l303 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 1280 3120 2 0 {name=l304 sig_type=std_logic lab=VRP}
-T {20 x MPF1} 1340 3080 0 0 0.2 0.2 {}
+T {boost: 20 units of MPF1} 1340 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MNSB L=2 W=0.42 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3350 2 0 {name=l307 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} -20 3380 0 0 {name=l308 sig_type=std_logic lab=VND}
 C {lab_pin.sym} 20 3410 2 0 {name=l309 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 20 3380 2 0 {name=l310 sig_type=std_logic lab=VSS}
-T {20 x MNS} 80 3340 0 0 0.2 0.2 {}
+T {boost sink, 20 units} 80 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3380 0 0 {name=MSH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3350 2 0 {name=l313 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 400 3380 0 0 {name=l314 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 440 3410 2 0 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 3380 2 0 {name=l316 sig_type=std_logic lab=VSS}
 T {switch} 500 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3380 0 0 {name=MPFB L=0.35 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3380 0 0 {name=MPFB L=1 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 3350 2 0 {name=l319 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 820 3380 0 0 {name=l320 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 860 3410 2 0 {name=l321 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 860 3380 2 0 {name=l322 sig_type=std_logic lab=VBP}
-T {20 x MPF} 920 3340 0 0 0.2 0.2 {}
+T {boost follower, 20 units} 920 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3380 0 0 {name=MSI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 3350 2 0 {name=l325 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1240 3380 0 0 {name=l326 sig_type=std_logic lab=EN}
@@ -353,4 +269,4 @@ C {lab_pin.sym} 440 3610 2 0 {name=l337 sig_type=std_logic lab=KP}
 C {lab_pin.sym} 400 3640 0 0 {name=l338 sig_type=std_logic lab=IB_REC}
 C {lab_pin.sym} 440 3670 2 0 {name=l339 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 3640 2 0 {name=l340 sig_type=std_logic lab=VDD}
-T {20 x MPK} 500 3600 0 0 0.2 0.2 {}
+T {boost bias, 20 units: 100 nA} 500 3600 0 0 0.2 0.2 {}

@@ -46,14 +46,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 260 0 0 {name=CS model=cap_mim_m3_1 W=15.0
 C {lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 420 290 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {storage, 0.5 pF: ripple at 50 uA} 460 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 260 0 0 {name=CKN model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 260 0 0 {name=CKN model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 230 0 0 {name=l29 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 840 290 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {start-up kick, 429 fF: biases MN before the clock runs} 880 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=CKP model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
+T {start-up kick, 533 fF: biases MN before the clock runs; sets start-up at ss, 0 C} 880 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=CKP model=cap_mim_m3_1 W=17.0 L=17.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l33 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1260 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {start-up kick, 471 fF: biases MP before the clock runs} 1300 220 0 0 0.2 0.2 {}
+T {start-up kick, 587 fF: biases MP before the clock runs} 1300 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 520 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=150 perim=50 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 550 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -62,42 +62,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 520 0 0 {name=CFN model=cap_mim_m3_1 W=17.
 C {lab_pin.sym} 420 490 0 0 {name=l41 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 420 550 0 0 {name=l42 sig_type=std_logic lab=BN}
 T {nMOS flying cap, 600 fF: 1.5x battery, 90% in 2.5 periods} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=MB1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=MB1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 490 2 0 {name=l45 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 820 520 0 0 {name=l46 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 860 550 2 0 {name=l47 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 860 520 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {PH1 top to VBN; lvt for drive at 1 V} 920 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 520 2 0 {name=l48 sig_type=std_logic lab=VBN}
+T {PH1 top to VBN; lvt, own p-well on VBN: no body effect at ss, 0 C} 920 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 490 2 0 {name=l51 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1240 520 0 0 {name=l52 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1280 550 2 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 520 2 0 {name=l54 sig_type=std_logic lab=VSS}
 T {PH1 bottom to VSS; minimum} 1340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MB3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MB3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 750 2 0 {name=l57 sig_type=std_logic lab=NG}
 C {lab_pin.sym} -20 780 0 0 {name=l58 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 20 810 2 0 {name=l59 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 20 780 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {PH2 top to NG; minimum} 80 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 780 0 0 {name=MB3P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {PH2 top to NG; lvt: NG sits mid-rail} 80 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 780 0 0 {name=MB3P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 750 2 0 {name=l63 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 400 780 0 0 {name=l64 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 440 810 2 0 {name=l65 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 440 780 2 0 {name=l66 sig_type=std_logic lab=NG}
-T {well on NG, which may sit above VDD; hvt keeps it off at PH2B = VDD} 500 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=MB4N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {well on NG, which may sit above VDD; standard Vt stays off at PH2B = VDD} 500 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 780 0 0 {name=MB4N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 750 2 0 {name=l69 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 820 780 0 0 {name=l70 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 860 810 2 0 {name=l71 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 860 780 2 0 {name=l72 sig_type=std_logic lab=VSS}
-T {PH2 bottom to VIN; minimum} 920 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=MB4P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PH2 bottom to VIN; lvt: VIN sits mid-rail} 920 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 780 0 0 {name=MB4P L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 750 2 0 {name=l75 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1240 780 0 0 {name=l76 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 1280 810 2 0 {name=l77 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1280 780 2 0 {name=l78 sig_type=std_logic lab=VDD}
-T {minimum} 1340 740 0 0 0.2 0.2 {}
+T {lvt, L 0.35 the lvt minimum: mid-rail node} 1340 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CFP model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l81 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 0 1070 0 0 {name=l82 sig_type=std_logic lab=BP}
@@ -112,29 +112,41 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1040 0 0 {name=MB6 L=0.35 W=0.42 nf=1 mul
 C {lab_pin.sym} 860 1010 2 0 {name=l91 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 820 1040 0 0 {name=l92 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 860 1070 2 0 {name=l93 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 860 1040 2 0 {name=l94 sig_type=std_logic lab=VDD}
-T {PH1 bottom to VBP; lvt for drive} 920 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1040 0 0 {name=MB7N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1040 2 0 {name=l94 sig_type=std_logic lab=VBP}
+T {PH1 bottom to VBP; lvt, own n-well on VBP: no body effect} 920 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1040 0 0 {name=MB7N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1010 2 0 {name=l97 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1240 1040 0 0 {name=l98 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1280 1070 2 0 {name=l99 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1280 1040 2 0 {name=l100 sig_type=std_logic lab=VSS}
-T {PH2 top to VOUT; minimum} 1340 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MB7P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PH2 top to VOUT; lvt: VOUT sits mid-rail} 1340 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MB7P L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 2 0 {name=l103 sig_type=std_logic lab=TP}
 C {lab_pin.sym} -20 1300 0 0 {name=l104 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 20 1330 2 0 {name=l105 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 20 1300 2 0 {name=l106 sig_type=std_logic lab=VDD}
-T {minimum} 80 1260 0 0 0.2 0.2 {}
+T {lvt, L 0.35 the lvt minimum: mid-rail node} 80 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1300 0 0 {name=MB8N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1270 2 0 {name=l109 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 400 1300 0 0 {name=l110 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 440 1330 2 0 {name=l111 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 440 1300 2 0 {name=l112 sig_type=std_logic lab=PG}
 T {p-well on PG in DNW: PG sits below VSS in stage 1} 500 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1300 0 0 {name=MB8P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MB8P L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1270 2 0 {name=l115 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 820 1300 0 0 {name=l116 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 860 1330 2 0 {name=l117 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 1300 2 0 {name=l118 sig_type=std_logic lab=VDD}
-T {minimum} 920 1260 0 0 0.2 0.2 {}
+T {lvt, L 0.35 the lvt minimum: mid-rail node} 920 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 2 0 {name=l119 sig_type=std_logic lab=NG}
+C {lab_pin.sym} -20 1820 0 0 {name=l120 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 20 1850 2 0 {name=l121 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 20 1820 2 0 {name=l122 sig_type=std_logic lab=VIN}
+T {battery clamp, standard Vt in the p-well on VIN: 5 nA at the best nMOS level} 80 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1820 0 0 {name=MCP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1790 2 0 {name=l123 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 400 1820 0 0 {name=l124 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 440 1850 2 0 {name=l125 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 440 1820 2 0 {name=l126 sig_type=std_logic lab=VOUT}
+T {battery clamp in the n-well on VOUT: the pMOS replica device} 500 1780 0 0 0.2 0.2 {}
