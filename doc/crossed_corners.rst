@@ -35,7 +35,9 @@ envelope detector's shortest bench is the whole-IP demod run, on the same
 cells as the other rows, with RDY still tied to POR_N. The POR rows were run
 again on the POR with single-device detector stacks and low-Vt latch
 pull-downs. The ring's divider and phases were redrawn after these runs; its
-oscillator and clock buffer, which set the frequencies below, were not.
+oscillator and clock buffer, which set the frequencies below, were not. The
+rectifier, battery and demodulator rows were run again on the clamped
+rectifier bias, and the table gives those figures (section 4).
 
 ==============  =========================  =======================  ===========
 Row             Limit                      Worst figure             State
@@ -47,15 +49,20 @@ ring_fclk       1.2 to 4.0 MHz             1.05 MHz, ss_cold_1v8;   missed
                                            4.75 MHz, fs_1v2
 ring_swing      at least 90%               100.6%, sf_1v2           met
 ring_phase_gap  at least 0 ns              209 ns, fs_1v2           met
-bat_settle      at most 5 us               8.5 to 17.8 us,          missed
-                                           worst ss_rc_low
+bat_settle      at most 5 us               8.2 to 13.9 us,          missed
+                                           worst fs_1v2
+live_feed       at least 0.5 mV            0.456 mV, fs_1v2         missed
+pce_960         at least 15%               17.3%, ff_rc_high        met
+vout_sens       at least 1.2 V             1.334 V, ff_rc_high      met
+pce_settled_*   at most 1 mV/us            43.9 mV/us, sf_1v2,      missed
+                                           -10.7 dBm
 bias_start      at most 1 us, 1 us ramp    0.46 us, ss_cold_1v8     met
 por_release     0.8 to 1.15 V, 10 us ramp  1.205 V, ss_cold_1v8     missed
 por_reassert    0.3 to 0.7 V               0.694 V, fs_1v2          mended
 cmp_hyst        at least 1 mV              7.0 mV, fs_1v2           met
-demod_fall      at most 0.5 us, -10.7 and  0.479 us, sf_1v2,        met
+demod_fall      at most 0.5 us, -10.7 and  0.370 us, sf_1v2,        met
                 -3 dBm                     -3 dBm
-demod_rise      at most 0.5 us, -10.7 and  0.396 us, sf_1v2,        met
+demod_rise      at most 0.5 us, -10.7 and  0.311 us, sf_1v2,        met
                 -3 dBm                     -10.7 dBm
 ==============  =========================  =======================  ===========
 
@@ -161,3 +168,60 @@ recorded in the design note on the crossed release. A hold timer started by
 the detector brought the release to 1.020 V with every POR release in range,
 but it draws its charge while the rail rises and pushed the start-up at
 ss_cold to 2.110 us, so it was not taken.
+
+4. Clamped rectifier bias
+=========================
+
+With a clamp across every battery the rectifier's benches were run again at
+the six crossings: ``signoff sim crossed/elard_crossed.toml pce demod
+livefeed batstart -j 8`` on the schematics of commit 4fba1e8, nominal runs.
+The pce runs read no corner from the rail, so ss_cold_1v8 and ff_hot_1v2
+give the figures of the locked ss_cold and ff_hot. Settle is the largest
+drift of the rail and of any battery over the last two PH1 periods of the
+12 us run.
+
+============  =========  =========  =========  ==========  ==========  =========
+Crossing      PCE -5     Settle -5  Output     Settle      Live feed   Batteries
+              dBm,       dBm        -10.7 dBm  -10.7 dBm   (least      at 90%
+              960 MHz    (mV/us)    (V)        (mV/us)     step, mV)   (us)
+============  =========  =========  =========  ==========  ==========  =========
+ss_cold_1v8   20.5%      2.12       1.679      1.75        3.60        13.3
+ff_hot_1v2    17.4%      0.83       1.355      1.57        0.54        12.4
+sf_1v2        18.8%      1.30       1.460      43.9        1.39        8.2
+fs_1v2        18.5%      0.84       1.520      0.82        0.46        13.9
+ss_rc_low     20.8%      1.72       1.698      1.60        2.52        10.3
+ff_rc_high    17.3%      0.75       1.334      2.87        0.79        9.4
+============  =========  =========  =========  ==========  ==========  =========
+
+PCE and the output meet their rows at every crossing. Three rows fail.
+At sf on a 1.2 V rail, -10.7 dBm into 200 kOhm, the rail falls from 1.47
+to 0.95 V between 0.63 and 1.0 us into the run, as the pMOS bus steps from
+0.49 to 0.72 V and the nMOS batteries of stages 2 to 6 fall to 0.04 to
+0.08 V; the batteries then climb back for the rest of the run, and over its
+last two PH1 periods the rail still moves 43.9 mV/us and the batteries
+25 mV/us, though the output reads 1.46 V. The cause is not traced. The live
+feed at fs on a 1.2 V rail is 0.456 mV at the stage-2 pMOS battery, under
+its 0.5 mV row, and the batteries take 8.2 to 13.9 us at every crossing, as
+at the locked corners. The batteries' settle misses 1 mV/us at every
+crossing but fs, as at the locked corners. None is mended; each stands in
+the pending list.
+
+The demodulator meets both delays at both powers at every crossing with no
+bit error on the clamped bias:
+
+============  =========  ========  ========  ==========  ==========
+Crossing      Power      Fall      Rise      ENV - REF   Bit errors
+============  =========  ========  ========  ==========  ==========
+ss_cold_1v8   -10.7 dBm  0.292 us  0.236 us  134 mV      0
+ss_cold_1v8   -3 dBm     0.290 us  0.196 us  115 mV      0
+ff_hot_1v2    -10.7 dBm  0.225 us  0.222 us  74 mV       0
+ff_hot_1v2    -3 dBm     0.203 us  0.230 us  78 mV       0
+sf_1v2        -10.7 dBm  0.357 us  0.311 us  88 mV       0
+sf_1v2        -3 dBm     0.370 us  0.280 us  90 mV       0
+fs_1v2        -10.7 dBm  0.218 us  0.180 us  99 mV       0
+fs_1v2        -3 dBm     0.226 us  0.175 us  111 mV      0
+ss_rc_low     -10.7 dBm  0.286 us  0.187 us  168 mV      0
+ss_rc_low     -3 dBm     0.310 us  0.133 us  179 mV      0
+ff_rc_high    -10.7 dBm  0.277 us  0.199 us  90 mV       0
+ff_rc_high    -3 dBm     0.269 us  0.219 us  97 mV       0
+============  =========  ========  ========  ==========  ==========

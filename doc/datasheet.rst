@@ -16,8 +16,10 @@ temperature sensor in a 0.18 um standard CMOS process" (section 3.2). The nMOS
 switch of each cell conducts from the cell's input into its pump node and the
 pMOS switch from the pump node to the cell's output, so no gate hangs on a pump
 capacitor. Each gate sits on a floating battery that a switched-capacitor bias
-recharges from a replica every bias-clock period, which holds the switch just
-below threshold. The batteries of the end stages sit above VDD and below VSS.
+recharges from a replica every bias-clock period, and a diode-connected device
+of the switch's own type across the battery bleeds what is over its level, so
+the switch is held just below threshold from both sides over process and
+temperature. The batteries of the end stages sit above VDD and below VSS.
 With the clock stopped the batteries are empty and the array works as a plain
 pump, which starts the rail.
 
@@ -41,7 +43,8 @@ DOUT       output     demodulated data, high while the carrier is on
 3. Operating conditions
 =======================
 
-The figures of section 4 hold under the following conditions.
+Section 4 gives its figures for the following conditions; where a figure
+misses its limit inside them, section 4 says so.
 
 ==========================  ==================  ==============================
 Parameter                   Value               Note
@@ -61,15 +64,23 @@ Shunt capacitance at RF     0.41 pF             with a 0.1 pF pad
 
 The figures below are from runs on the schematics; no block is drawn yet, so
 no figure is from an extracted layout. They are the figures of the project's
-results table, which names the bench and corner of each.
+results table, which names the bench and corner of each, and come from one
+CI run of commit 4fba1e8, whose circuits this release keeps, except where
+the table names a ``signoff sim`` run.
 
 =============================  ============  ==================================
 Parameter                      Limit         Schematic figure
 =============================  ============  ==================================
-PCE, -5 dBm, 20 kOhm           >= 15%        17.1 to 22.4% over corners
-Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.54 V (tt), 1.34 V (ff_hot)
-                                             from preset batteries
-Start-up to 1.0 V on 2 pF      <= 2.0 us     0.96 to 1.98 us
+PCE, -5 dBm, 20 kOhm           >= 15%        17.4 to 22.7% over corners
+Output, -10.7 dBm, 200 kOhm    >= 1.2 V      1.54 V (tt), 1.68 V (ss_cold),
+                                             1.36 V (ff_hot); rail started
+                                             at a fixed value, batteries at
+                                             their replicas' levels
+Start-up to 1.0 V on 2 pF      <= 2.0 us     0.95 to 1.83 us, on 2 pF with
+                                             no load; with 200 kOhm on 2 pF
+                                             the rail at ss_cold peaks at
+                                             1.13 V and falls to 0.52 V
+Battery charge-up              <= 5 us       10.2 to 13.1 us (missed)
 Limiter current, 1.2 V, 70 C   <= 1 uA       0.17 to 0.35 uA
 Limiter phase margin           >= 45 deg     86 deg worst
 Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
@@ -77,24 +88,35 @@ Demodulator delay              <= 0.5 us     0.40 us worst (fall, ss_cold,
 POR release                    0.8-1.15 V    0.84 to 1.12 V on rails
                                              rising in 10 us to 1 ms; a
                                              rail rising in 1 us releases
-                                             at its top (1.20 V at ss_cold)
+                                             at its top (1.20 V at ss_cold);
+                                             at ss, 0 C a rail rising to
+                                             1.8 V in 10 us releases at
+                                             1.205 V (missed)
 POR re-assert                  0.3-0.7 V     0.56 to 0.66 V on a rail
                                              falling in 200 us; at ss_cold
                                              a rail falling in 10 to 50 us
                                              does not re-assert the reset
 Comparator hysteresis          > 0           6.4 to 13.6 mV, 30 samples
-Blocks' current, 1.2 V, tt     <= 2.0 uA     1.41 uA
+Blocks' current, 1.2 V, tt     <= 2.0 uA     1.43 uA
 =============================  ============  ==================================
 
-The output figure comes from the pce bench, whose rail and batteries start
-preset near their settled values. In the system bench, which starts from a
-1.2 V rail with every battery empty, the frame is received with no error at
-tt and ff_hot (0.908 and 0.919 V lowest). At ss_cold the rectifier's follower
-bias does not bring the rail back after the delimiter (0.764 V lowest), and
-DOUT misses the edge that closes RTcal. This is an open fault of the design
-(main_all, rail_low_state and rect_bias in the pending list). The figures
-are from one CI run of commit 19f0394,
-whose circuits this release keeps.
+The output figure comes from the pce bench, which starts the rail at a value
+fixed for the load, the same at every corner, and each battery at its bias
+replica's level, and averages the last two PH1 periods of a 12 us run. Over
+those periods the rail moves at most 0.38 mV/us, but the batteries still
+move up to 1.9 mV/us at -10.7 dBm and 3.3 mV/us at ss_cold, -5 dBm, over the
+1 mV/us of the settled rows. In the system bench, which starts from a 1.2 V
+rail with every battery empty, the frame is received with no error at every
+corner (0.906, 0.862 and 0.905 V lowest at tt, ss_cold and ff_hot); at
+ss_cold the rail ends the frame 136 mV below where it stood when the
+delimiter fell.
+
+The start-up figure is on 2 pF with no load. At ss_cold, from every node at
+zero at -10.7 dBm and 915 MHz with 200 kOhm on 2 pF, the rail reaches
+1.13 V near 4.8 us and then falls to 0.52 V by 13 us (startup deck with
+the load added, 15 us, one run; design note on the start into a load). The
+start into a load on the storage capacitance of section 3 is not shown by a
+bench.
 
 The plot doc/img/system_tt.png is from the system bench of the first circuit
 (rail from 1.2 V with every other node at zero, 41.5 us), before the physical

@@ -237,7 +237,9 @@ After the first circuit met main_typ at tt, reviewers who had not designed it
 read the netlists, benches and notes, and read whole-circuit runs of the
 system bench at ss, 0 C and ff, 70 C with the battery, bias and clock nodes
 saved. Their findings and the state of each on the cells of this release are
-listed below. A state that says open stands in the pending list.
+listed below. A state that says open stands in the pending list. A figure
+marked CI run is from one run of ``.ci/run`` in a clean clone of commit
+4fba1e8.
 
 .. list-table::
    :header-rows: 1
@@ -258,22 +260,25 @@ listed below. A state that says open stands in the pending list.
      - ibias now re-arms: its start-up senses the rail and kicks again when
        it returns (0.86 us after a dip to 0.3 V at ss, 0 C). The system
        bench starts from the physical 1.2 V start with every gate on its own
-       source. The both-way bias is built on the branch ``rectbias`` but not
-       landed (design note on the replica-diode buses); open.
-     - ``biasdip`` (bias_restart_dip); ``system`` (main_all, rail_return);
-       the branch's ``batdip``.
+       source. A clamp across every battery now brings a high battery down
+       (battery clamp note). The frame is received at every corner, but at
+       ss_cold the rail ends it 136 mV low; open.
+     - ``biasdip`` (bias_restart_dip); ``system`` (main_all; pending keys
+       rail_low_state, rail_return).
    * - C2
      - Standard-Vt refresh switches are off at ss, 0 C below a 1.2 V rail.
      - serious
-     - Low-Vt switches on the branch ``rectbias``; open on the landed cells.
+     - Low-Vt refresh switches at mid-rail; the feed is live at every
+       corner on the locked rails and missed on a 0.8 V rail.
      - ``batstart``; ``system`` at ss_cold.
    * - C3
      - The nMOS replica's follower runs out of headroom below about 1.07 V
        at ss, 0 C.
      - serious
-     - The branch's buses need only a source's saturation voltage; open on
-       the landed cells.
-     - ``pce`` prints each battery against its replica.
+     - Held on the locked rails (live feed at ss_cold, 1.2 V); on a 0.8 V
+       rail the nMOS follower has no headroom at ss, 0 C; open.
+     - ``livefeed`` (live_feed, live_feed_0v8); ``pce`` prints each
+       battery and bus.
    * - C4
      - End-stage devices exceed 1.95 V at a 1.95 V clamp.
      - serious
@@ -283,16 +288,17 @@ listed below. A state that says open stands in the pending list.
        POR's floating stack nodes (up to 11.4 V) are gone with single-device
        stacks, and the envelope detector's followers draw from a native
        cascode with a clamped gate. The worst pair is now the ring
-       oscillator's XMF1N2, 2.02 V at tt and 2.16 V at ss_cold (CI run).
+       oscillator's XMF1N2, 2.03 V at tt and 2.15 V at ss_cold (CI run).
      - ``limit`` (device_stress, listed); design note on the input stress.
    * - C5
      - The pce bench reads the corner from the rail and leaves drift
        unbounded.
      - serious
-     - Open on the landed deck, which still presets the batteries by the
-       rail. The branch's deck starts the same at every corner and prints
-       the drift and the periods, but its cost is not found yet.
-     - ``pce`` (pending key pce_start).
+     - The deck starts each battery at its replica's level, read at a rail
+       start that is the same at every corner, and judges the rail's and
+       every battery's drift over the last two PH1 periods; the batteries
+       still move over 1 mV/us; open.
+     - ``pce`` (pce_settled_m5dbm, pce_settled_sens).
    * - C6
      - The demod bench could not see some bit errors, and its pulse came
        before the bias settled.
@@ -302,7 +308,7 @@ listed below. A state that says open stands in the pending list.
        demod_window), every time comes from the deck's parameters, and the
        pulse comes after the release. With the faster comparator and the
        smaller ENV capacitance every one of 20 mismatch samples has 0 errors,
-       the slowest rise 0.378 us (CI run), and the nominal runs at every
+       the slowest rise 0.275 us (CI run), and the nominal runs at every
        corner are held to 0 errors (demod_errors).
      - ``demod`` (demod_fall, demod_rise, demod_mismatch, demod_errors).
    * - C7
@@ -320,7 +326,7 @@ listed below. A state that says open stands in the pending list.
        the delimiter (main_typ, 4 errors). A full-carrier run found the
        cause: REF is captured at POR_N while the envelope still falls by
        126 mV as the batteries charge. With the cascoded detector's larger
-       ENV - REF offset the frame is received at tt and ff_hot (CI run); the
+       ENV - REF offset the frame is received at every corner (CI run); the
        bias-ready signal is still open.
      - ``system`` (main_typ, main_all); design notes on the reference droop
        and the envelope drift.
@@ -329,7 +335,7 @@ listed below. A state that says open stands in the pending list.
      - serious
      - Hysteresis from a small current that the output steers into the
        winning side: 6.4 to 13.6 mV over 30 samples at tt (CI run). The
-       ENV - REF offset at CW is 54 mV at ff, 70 C and -3 dBm (CI run), above
+       ENV - REF offset at CW is 83 mV at ff, 70 C and -3 dBm (CI run), above
        the hysteresis plus five sigma of offset; REF's release still waits
        on POR_N alone.
      - ``trip`` (cmp_hyst_mismatch, cmp_trip_hi, cmp_trip_lo).
@@ -355,9 +361,9 @@ listed below. A state that says open stands in the pending list.
      - Every deck records its ngspice user time and CI prints them; RF steps
        recorded against 1/40 of the period; the whole preamble outside CI;
        the ring's divider and phases redrawn with 40 fewer MOSFETs and the
-       POR with 3 fewer (317 in the IP against 360). Still over the budget:
-       553 CPU-min and 100 minutes in the last CI run, with each system run
-       over 35 minutes; open.
+       POR with 3 fewer. The last CI run took 247 CPU-min and 35 minutes on
+       8 cores, the longest system run 738 s; the aim of 30 minutes is
+       missed; open.
      - ``make cputime``; design note on the RF step.
    * - C13
      - The clock leaves 1.2 to 4 MHz at the 0.8 V floor and at crossed
@@ -368,10 +374,11 @@ listed below. A state that says open stands in the pending list.
    * - C14
      - Batteries charge in 8.4 us against 5 us.
      - serious
-     - Open on the landed cells: 12.7 us at tt. The batteries stand at 76
-       to 82% of their final values at 5 us, one 60% transfer for each PH2
-       at CLK/4, so the bias clock must run at CLK while they charge;
-       5.08 us at tt on the branch.
+     - Open: 10.2 us at tt, 13.1 us at ss_cold and 12.5 us at ff_hot on
+       the clamped bias (CI run). One transfer for each PH2 at CLK/4 closes
+       only part of a battery's gap, so the bias clock must run at CLK
+       while they charge; a charge-up clock at CLK, not landed, gave
+       5.08 us at tt (charge-up clock note).
      - ``batstart`` (bat_settle).
 
 4. Review of revision 3
@@ -416,5 +423,60 @@ listed below. A state that says open stands in the pending list.
      - The power budget covered only tt.
      - serious
      - Open. iq at every corner costs two more whole-IP runs, over CI's
-       time; the bias at CLK/4 once settled is on the branch only.
+       time.
      - ``iq`` (iq_budget; pending key iq_corners).
+
+5. Review of revision 4
+=======================
+
+Revision 4 put a clamp across every battery. The review of revision 4 found the faults W1 to W5;
+W6 was found in the pce runs of the clamped bias. The table gives each with the state of the landed
+circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - W1
+     - A clamp return of 0.5 us from 0.1 V high cannot be fed or paid for.
+     - fatal
+     - Clamps carry about 5 nA at their level (one clamp-sized replica at
+       5 nA a bus); a battery returns in microseconds.
+     - ``livefeed`` (live_feed); ``batstart``.
+   * - W2
+     - A start above the clamp level hides a dead feed.
+     - serious
+     - The pce deck starts each battery at its replica, above its settled
+       level, and the live-feed row holds the feed at every corner; the
+       0.8 V floor is missed and listed.
+     - ``livefeed`` (live_feed, live_feed_0v8); ``pce`` (pce_settled_m5dbm,
+       pce_settled_sens).
+   * - W3
+     - RDY at a change of bias rate releases REF on shifting batteries.
+     - serious
+     - Open: no RDY yet; REF's bypass ends at POR_N.
+     - ``system`` (main_typ, main_all).
+   * - W4
+     - The CPU budget is out of reach with the whole preamble.
+     - serious
+     - The frame sync in CI, the preamble outside it; CI prints each
+       run's CPU.
+     - ``make cputime``.
+   * - W5
+     - A narrow clamp neither tracks nor matches its switch.
+     - minor
+     - The clamps are the replica devices whose levels tracked the best
+       battery levels of an ideal-battery sweep at tt, ss_cold and ff_hot
+       (battery clamp note).
+     - ``pce`` prints every battery and both buses at every corner.
+   * - W6
+     - pMOS batteries climbed past their replica at ff, 70 C: one-way bus,
+       leaking followers, false charge at the default tolerance.
+     - serious
+     - Clamps, long-channel followers at 20 nA, reltol 1e-4 in the pce deck.
+     - ``pce`` (pce_settled_m5dbm, pce_settled_sens).

@@ -43,6 +43,24 @@ gates of the middle stages barely conduct there.
   2.006 us to 1.829 us on these cells.
 - The pce deck runs at reltol 1e-4 for 12 us, with the start-up timer of the bias run out.
 
+## Level
+The battery levels were chosen by a sweep of the six-stage array with ideal batteries (the switches,
+pump and storage capacitors of rect_cell, a DC source in place of each battery, the L-match and
+source of the benches; 4 us, averages over the last microsecond; ngspice on scratch decks). The best
+levels, and the PCE at -5 dBm, 960 MHz into 20 kOhm and the rail at -10.7 dBm into 200 kOhm with
+1.4 uA (tt), 1.2 uA (ss_cold) or 2.5 uA (ff_hot) of other load there:
+
+| corner  | best nMOS level | best pMOS level | PCE   | rail    | PCE 0.05 V under / over the nMOS level |
+|---------|-----------------|-----------------|-------|---------|----------------------------------------|
+| tt      | 0.50 V          | 0.30 V          | 21.6% | 1.93 V  | 20.8% / 20.9%                          |
+| ss_cold | 0.55 to 0.60 V  | 0.45 V          | 22.3% | 2.04 V  | 21.4% / 22.2%                          |
+| ff_hot  | 0.40 to 0.45 V  | 0.10 to 0.15 V  | 20.0% | 1.70 V  | 19.9% / 18.1%                          |
+
+The replica devices land on those levels at 5 nA (DC sweep of one diode-connected device, body on
+source): the standard-Vt nMOS 0.42/0.15 um at 0.487, 0.590 and 0.375 V and the low-Vt pMOS 0.42/1 um
+at 0.307, 0.479 and 0.112 V at tt, ss_cold and ff_hot, where a whole switch finger sits at 0.295,
+0.383 and 0.182 V (nMOS) and 0.076, 0.225 and 0.003 V (pMOS). So the clamps are those devices.
+
 ## Attempts
 Each row is the pce deck from the replica start unless named otherwise (`signoff sim`, schematic).
 

@@ -7,7 +7,7 @@ batteries, and the standard-Vt refresh switches are off at ss, 0 C below a 1.2 V
 bench this locks the pump low after a delimiter at ss, 0 C and ff, 70 C (pending key rail_low_state).
 
 ## Attempt
-A second bias was built and kept on the branch `rectbias` of this repository. Each bus is its replica
+A second bias was built and run; its source is not kept. Each bus is its replica
 itself (the replica diode fed by a 20 nA source), so a bus pushed past its replica is pulled back
 exponentially and one left short is pulled up by the source. Boost copies of 64 and 96 units run until
 a switched-capacitor count of about twelve PH2 pulses raises RDY; the phases run at CLK until RDY and

@@ -1,7 +1,7 @@
 # Rectifier: kick capacitors released at POR, refresh switches at ss, 0 C
 
-This design is kept on the branch `rdy2` of this repository, which builds on `rdy`. It is a first cut
-and is not in the product: releasing the kick capacitors costs the start-up rail about 0.4 us at
+This design builds on the ready count of the charge-up clock note. It was a first cut, its source is
+not kept, and it is not in the product: releasing the kick capacitors costs the start-up rail about 0.4 us at
 ss, 0 C (2.41 us to 1.0 V against 2.0 us), and bat_settle is missed at every corner (5.20, 11.41 and
 13.53 us at tt, ss, 0 C and ff, 70 C).
 

@@ -1,6 +1,6 @@
 # ring_osc: settled clock slower after the consumer diode was split
 
-This design is kept on the branch `rdy` of this repository and is not in the product: its charge-up
+This design was built and run but is not in the product, and its source is not kept: its charge-up
 missed bat_settle at every corner (10.25, 20.1 and 19.8 us at tt, ss, 0 C and ff, 70 C), and its RDY
 (5.61, 8.89 and 3.10 us) would have moved the demod pulse and the system lead-in later by several
 microseconds of carrier, over CI's time. The landed ring and bias run at CLK/4 with REF's bypass on POR_N.
