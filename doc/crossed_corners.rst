@@ -193,7 +193,8 @@ ss_rc_low     20.8%      1.72       1.698      1.60        2.52        10.3
 ff_rc_high    17.3%      0.75       1.334      2.87        0.79        9.4
 ============  =========  =========  =========  ==========  ==========  =========
 
-PCE and the output meet their rows at every crossing. Three rows fail.
+PCE and the output meet their rows at every crossing. Four rows fail:
+pce_settled_sens, pce_settled_960, live_feed and bat_settle.
 At sf on a 1.2 V rail, -10.7 dBm into 200 kOhm, the rail falls from 1.47
 to 0.95 V between 0.63 and 1.0 us into the run, as the pMOS bus steps from
 0.49 to 0.72 V and the nMOS batteries of stages 2 to 6 fall to 0.04 to

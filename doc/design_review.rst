@@ -269,7 +269,8 @@ marked CI run is from one run of ``.ci/run`` in a clean clone of commit
      - Standard-Vt refresh switches are off at ss, 0 C below a 1.2 V rail.
      - serious
      - Low-Vt refresh switches at mid-rail; the feed is live at every
-       corner on the locked rails and missed on a 0.8 V rail.
+       locked corner, and missed on a 0.8 V rail and at fs, 1.2 V
+       (0.456 mV, crossed-corner record); open.
      - ``batstart``; ``system`` at ss_cold.
    * - C3
      - The nMOS replica's follower runs out of headroom below about 1.07 V
@@ -361,9 +362,9 @@ marked CI run is from one run of ``.ci/run`` in a clean clone of commit
      - Every deck records its ngspice user time and CI prints them; RF steps
        recorded against 1/40 of the period; the whole preamble outside CI;
        the ring's divider and phases redrawn with 40 fewer MOSFETs and the
-       POR with 3 fewer. The last CI run took 247 CPU-min and 35 minutes on
-       8 cores, the longest system run 738 s; the aim of 30 minutes is
-       missed; open.
+       POR with 3 fewer. The CI run of commit 4fba1e8 took 247 CPU-min and
+       35 minutes on 8 cores, the longest system run 738 s; the aim of 30
+       minutes is missed; open.
      - ``make cputime``; design note on the RF step.
    * - C13
      - The clock leaves 1.2 to 4 MHz at the 0.8 V floor and at crossed

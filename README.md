@@ -77,7 +77,7 @@ is not signed off: every unmet row stands in `signoff/pending` with its best fig
 | demod_errors | 0 bits | 0 at every corner, both powers | demod (CI run) | met |
 | demod_mismatch | 0 bits | 0 bit errors in 20 samples; at -10.7 dBm every fall within 0.22 to 0.38 us and every rise within 0.21 to 0.28 us | demod, tt, 10 samples at each power (CI run) | met |
 | cmp_hyst_mismatch | >= 1 mV | 6.4 to 13.6 mV over 30 samples | trip, tt (CI run) | met |
-| cmp_trip_hi, cmp_trip_lo | project rows | trip points 2.4 to 4.4 mV and -2.8 to -5.6 mV | trip, every corner, both common modes (CI run) | met |
+| cmp_trip_hi, cmp_trip_lo | 0 to 20 mV, -20 to 0 mV | trip points 2.4 to 4.4 mV and -2.8 to -5.6 mV | trip, every corner, both common modes (CI run) | met |
 | por_release | 0.8 to 1.15 V | 0.843 to 1.124 V on rails rising in 10 us and 1 ms (1.124 V ss_cold, 10 us ramp); a rail rising in 1 us releases at its top, 1.20 V ss_cold, 1.50 V tt, 1.80 V ff_hot; at ss, 0 C a rail rising to 1.8 V in 10 us releases at 1.205 V (crossed corners, below) | por, every corner, both ramps (CI run), and tramp = 1 us (signoff sim) | met at the locked corners |
 | por_reassert | 0.3 to 0.7 V | 0.558 to 0.657 V on a rail falling in 200 us; at ss_cold a rail falling in 10, 30 or 50 us leaves the reset released all the way down | por, every corner (CI run), and tfall = 10, 30, 50 us (signoff sim) | met at the row's 200 us fall |
 | por_hold | >= 1.0 us | 0.747 us tt, 1.077 us ss_cold, 0.525 us ff_hot, after a 10 ns rail step | porhold, every corner (CI run) | missed |
@@ -102,8 +102,8 @@ slowed the start-up at ss_cold past 2 us.
 The start-up row is judged on 2 pF with no load. The startup deck with 200 kOhm added across its 2 pF
 (ngspice on a copy of the deck at ss_cold, every node from zero, -10.7 dBm, 915 MHz, 15 us at a 1/20
 period step, 597 s of CPU) reaches 1.13 V near 4.8 us and then falls to 0.52 V by 13 us, where it stays
-(design note on the start into a load). No bench shows the
-start into a load on the storage capacitance of the operating conditions (at least 330 pF).
+(design note on the start into a load). No bench shows the start into a load on the storage
+capacitance of the operating conditions (at least 330 pF).
 
 Crossed corners (ss cold on a 1.8 V rail, ff hot on a 1.2 V rail, sf, fs, and the opposite resistor and
 capacitor corners) are recorded in `doc/crossed_corners.rst`. The limiter, ibias, comparator and
